@@ -1,0 +1,48 @@
+.subckt frostamp_bias vdda vssa pd vbn vbp
+
+* BETA MULTIPLIER
+* vbn diode, 10 uA on one 5/1 finger, the unit that every nfet mirror copies
+xmn1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* four unit fingers (K = 4), set by hand for about 65 mV across Rs
+xmn2 vbp vbn ns vssa sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* same size as the vbp diode for a 1:1 mirror, set by hand
+xmp1 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vbp diode, 10/1 as every pfet mirror expects
+xmp2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Rs about 6.7 kohm, trimmed by hand in simulation to 10.0 uA at tt
+xrs ns vssa vssa sky130_fd_pr__res_high_po w=0.69 l=13.3
+
+* START-UP
+* The sense chain pulls x up only while vbp - vbn exceeds about one pfet threshold, which holds in
+* the zero-current state (vbp near vdda, vbn near vssa) and never once running, where vbp - vbn is
+* below 0.2 V at every corner. The start-up therefore carries only leakage after the reference runs.
+* series switch, cut in power-down, hand
+xmse s1 pd vbp vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sense device, hand
+xmsp x vbn s1 vdda sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak pull-down, about 1/50 of the unit, so x falls only near the running vbn, hand
+xmsn x vbn vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* kick, pulls vbp down so that MP1 lifts vbn, hand
+xmsi vbp x vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN
+* pd inverter, pfet L of 0.5 for leakage with vdda across it, hand
+xminvp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xminvn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clamps on vbn, vbp and the start-up gate, hand
+xmcn vbn pd vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcx x pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOADS
+* vbn to the op-amp and wake
+cwvbn vbn vssa 10f
+* vbp to wake
+cwvbp vbp vssa 5f
+* internal nodes
+cwns ns vssa 1f
+cwx x vssa 1f
+cws1 s1 vssa 1f
+cwpdb pdb vssa 2f
+
+.ends frostamp_bias

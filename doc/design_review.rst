@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
+specification. Each finding below names the case that fails, and the bench or row that now covers it.
+A second set of cases came from a later reading of the plan and is entered under R9 onwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A feedback switch (out to sum) with its p-well tied to one terminal forward-biases a junction
+       in the amplification phase, where out sits 0.4 V from sum. The leakage (about 0.2 uA at 85 C)
+       flows into Cf and drags the output, and the other junction adds its capacitance across Cf.
+     - blocker
+     - The feedback switch's p-well is switched: to sum while phi1e is high, to vssa while it is low,
+       break-before-make. Only the bottom-plate switches keep a well tied to a terminal.
+     - settle (rows settle, gain, gain_typical), with both output ends and the final value from the
+       last 100 ns of a 4 us phase
+   * - R2
+     - The first transfer function had the wrong sign. The stage is non-inverting, 0.8 V in gives 0.5 V
+       out and 1.0 V gives 1.3 V, so a bench written from the old sign would wake to 0.5 V and never
+       test the 1.3 V end, where the output device has the least headroom.
+     - major
+     - Equation and levels corrected.
+     - settle (three conversions 0.5, 1.3, 0.5 V, gain over both steps); wake gives no figure unless
+       its final value is within 20 mV of 1.3 V
+   * - R3
+     - The reset phase was budgeted on a 2 pF load. In phase 1 the op-amp also drives Cs through the
+       feedback switch, the phi1 switch and the 1 kohm source, about 6.4 pF in all, and the switch adds
+       a pole. Sized for 2 pF the reset loop would ring.
+     - major
+     - Reset loop sized on the real network: gm6 of about 1 mS, p2 at least 1.5 GB into 6.4 pF.
+     - loop (rows pm_reset, pm_amp), broken at the op-amp output inside the whole stage with the
+       phases held
+   * - R4
+     - A wake bench that takes its final value from the wake conversion itself hides an error frozen
+       on Cs when phi1e opens.
+     - major
+     - The final value comes from a second, normally clocked conversion of the same input.
+     - wake (row wake)
+   * - R5
+     - pre is held high through power-down. A precharge that acted then would fight the pd clamps and
+       draw tens of microamps.
+     - major
+     - The precharge acts only while pd is low. The idd bench holds pd and pre high together.
+     - idd (row idd_pd)
+   * - R6
+     - In the amplification configuration sum has no DC path, so an operating point for .ac or .noise
+       lands anywhere.
+     - major
+     - The loop and noise benches put a noiseless 1 Gohm across Cf, record V(sum) and V(out), and
+       give no figure if either is more than 50 mV off.
+     - loop (row pm_amp), noise (stretch row noise)
+   * - R7
+     - The phi1 switch samples inputs up to 1.0 V, where its nmos has the least overdrive and the pfet
+       is off at the slow cold corner.
+     - minor
+     - The phi1 switch width is set at vin = 1.0 V and ss_cold.
+     - settle at ss_cold through the 1.3 V sample (rows settle, gain)
+   * - R8
+     - An input pair at gm/Id of 10 leaves the tail too little Vds at ss_cold.
+     - minor
+     - The input pair runs at gm/Id of 15 or more, in weak inversion.
+     - settle and offset at ss_cold (rows settle, vos_sys)
+   * - R9
+     - A wake bench that sleeps only 10 us starts from out, sum and Cc still near their awake
+       voltages. After a long sleep they leak to a rail, and the op-amp must first slew about 0.9 V,
+       which can push the reset past the opening of phi1e.
+     - major
+     - The wake bench runs twice, with out and sum pulled to vssa in one run and to vdda in the other
+       during power-down and released before pd falls, and reports the worse wake time.
+     - wake (row wake)

@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+
+Reference
+---------
+
+Stuck after a slow ramp at ss_cold
+   The first kick fed current from vdda into vbn through an nfet whose source sat on vbn, and its
+   gate drive stayed below threshold at ss_cold. The copy current read 5e-5 uA after the ramp. The
+   kick now pulls vbp to vssa, with its drive referred to ground, and the mirror pfet lifts vbn.
+
+Late start when hot
+   The pull-down on the start-up's sense node was a 5/1 nfet, which turned on in subthreshold at
+   vbn of about 0.2 V and switched the kick off early. At ff_hot the reference crawled until vdda
+   reached about 1.5 V. A weak 0.42/2 pull-down and a stronger sense pfet fixed it.
+
+No restart with the real load at ss_cold
+   With the op-amp's tail and M7 on vbn, the reference released from power-down without the
+   precharge settled near vbn = 0.36 V and vbp = 0.79 V at ss_cold. There vbp - vbn is below the
+   start-up's sense threshold, so the kick was off while the reference was nearly dead, and the
+   current crept up over tens of microseconds. The startup testbench had loaded vbn with a stand-in
+   gate load and missed it. The testbench now carries the real op-amp and wake cells, and the
+   start-up was redesigned (see the reference's netlist).
+
+Scratch figures differed from the sign-off runs
+   signoff runs ngspice with ngbehavior=hsa, under which a multi-finger device bins on its finger
+   width. Scratch decks without it gave 3% more reference current. Scratch decks now use the same
+   setting, and Rs was trimmed under it.
+
+False current in power-down
+   Trapezoidal ringing on the clamped vbn read as about 0.13 uA in the copy device. The startup
+   testbench integrates with Gear.
+
+Op-amp
+------
+
+Input polarity swapped
+   inp first drove the diode side of the mirror. The unity-gain operating point still converged, and
+   the error showed only when an operating point with shifted feedback latched at ss. inn now drives
+   M1, the diode side.
+
+Gain-bandwidth short at ss_hot
+   With a 20 uA tail and Cc of 3 pF the amplification-phase crossover was 1.68 MHz at ss_hot, below
+   the 1.8 MHz that settling needs. The tail was raised to 30 uA.
+
+Output noise of 386 uV
+   Reference noise copied by M7 with a gain of 18, and the 1/f noise of a 24 um2 input pair. The pair
+   grew to 96 um2 and M7's gate got a low-pass filter.
+
+Wake frozen by the M7 gate filter
+   The first filter had 100 kohm and a 170 ns time constant. After a power-down release vb7 was
+   still about 5 mV short of vbn when phi1e opened at 700 ns, sum was 0.3 to 1.3 mV off, and Cs froze
+   that error into the wake conversion (wake_ns read the whole phase, 4709 ns, at tt). The resistor
+   is now 10 kohm, at the cost of some noise (283 uV against 249 uV at tt).
+
+Mirror at L = 0.5 um
+   Offset sigma rose to 1.93 mV. The mirror went back to 42/1.
+
+Headroom at sf, -40 C
+   Vds1 was 0.09 V with a 21/1 mirror. 42/1 brings it to 0.133 V, still short of the 0.15 V budget
+   at that crossing, although no row fails there.
+
+Switched-capacitor network and wake
+-----------------------------------
+
+False well current from the kit's junction diodes
+   The kit's pw2dn and ps2dn models set their series resistance per unit area, about 1e11 S for a
+   real well, and ngspice's round-off then left microamps of false current on the well nodes, with
+   time steps too small in transients. Each junction is now given a token area and the whole well in
+   its perimeter, which keeps the capacitance within 10%.
+
+Feedback switch charge injection
+   The nmos channel charge stayed on sum and gave a +35 mV output offset. A dummy in the switch's
+   own well cancelled only a third of it, through body effect. A half-size nmos dummy in its own
+   p-well tied to sum, a quarter-size pfet dummy and gates staggered one stage apart bring the
+   offset to between -4.0 and +4.4 mV over the corners.
+
+vbp replica off by 8 mV
+   The enable switches sat on the source side of the replica's current sinks and cut their
+   gate-source voltage. They moved to the drain side.
+
+Testbenches
+-----------
+
+Gain read high at ss_cold
+   The settle testbench first took the sampled input at phi1's falling edge, 5 ns after phi1e had
+   opened and disturbed the input node. The step read 0.1972 V instead of 0.2 V and the gain 4.054.
+   Sum's charge freezes when phi1e opens, so the input is now read just before that edge.
+
+Noise analysis aborted
+   The noise testbench named a source without an AC value as its input, and ngspice aborted the
+   analysis. The common-mode source now has an AC value.

@@ -1,0 +1,163 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+
+import measure  # noqa: E402
+import settle_post  # noqa: E402
+import wake_post  # noqa: E402
+
+TAU = 50e-9
+BAND = measure.SETTLE_BAND
+
+
+def exponential(start, initial, final, tau=TAU):
+    def value(time):
+        return np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return value
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + names[1:]) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def pulse(time, high_intervals):
+    level = np.zeros_like(time)
+    for start, stop in high_intervals:
+        level[(time >= start) & (time < stop)] = 1.8
+    return level
+
+
+# SETTLING
+@pytest.mark.parametrize("initial,final", [(0.9, 1.3), (0.9, 0.5)])
+def test_settle_time_of_exponential(initial, final):
+    time = np.linspace(0, 2e-6, 200001)
+    signal = exponential(100e-9, initial, final)(time)
+    expected = TAU * math.log(abs(final - initial) / BAND)
+    measured = measure.settle_time(time, signal, 100e-9, 2e-6, final)
+    assert measured == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time = np.linspace(0, 2e-6, 20001)
+    signal = np.full_like(time, 1.3)
+    signal[(time > 1.2e-6) & (time < 1.25e-6)] = 1.31
+    measured = measure.settle_time(time, signal, 0.2e-6, 2e-6, 1.3)
+    assert measured == pytest.approx(1.05e-6, abs=1e-9)
+
+
+def test_unsettled_signal_gives_whole_window():
+    time = np.linspace(0, 1e-6, 1001)
+    signal = exponential(0, 0.9, 1.3, tau=1e-6)(time)
+    assert measure.settle_time(time, signal, 0, 1e-6, 1.3) == pytest.approx(1e-6)
+
+
+def test_final_value_is_window_mean():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.final_value(time, time * 1e6, 1e-6) == pytest.approx(0.95, rel=1e-6)
+
+
+def test_edges_distinguish_rising_and_falling():
+    time = np.linspace(0, 10e-6, 10001)
+    level = pulse(time, [(2e-6, 5e-6)])
+    assert measure.edges(time, level, rising=True) == pytest.approx([2e-6], abs=2e-9)
+    assert measure.edges(time, level, rising=False) == pytest.approx([5e-6], abs=2e-9)
+
+
+@pytest.mark.parametrize("values", [[3.0, 7.0], [7.0, 3.0]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values, key=lambda value: value) == 7.0
+
+
+# FILES
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    write(path, {"time": [0.0, 1.0], "v(out)": [0.0, 1.0]})
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(out)", "v(pd)"])
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(out)\n0 0.1\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(out)"])
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(out)\n0 0.1\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(out)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(out)"])
+
+
+# SETTLE BENCH
+def settle_run(gain_rise, gain_fall, tau_rise, tau_fall):
+    """Three conversions: 0.8 V to 0.5 V, 1.0 V to 1.3 V, 0.8 V to 0.5 V."""
+    time = np.linspace(0, 16e-6, 160001)
+    amplify = [(2e-6, 6e-6), (7e-6, 11e-6), (12e-6, 16e-6 - 1e-8)]
+    sample = [(0, 1.99e-6), (6.01e-6, 6.99e-6), (11.01e-6, 11.99e-6)]
+    vin = np.where(time < 6.01e-6, 0.8, np.where(time < 11.01e-6, 1.0, 0.8))
+    low, high = 0.5, 0.5 + 0.2 * gain_rise
+    low_again = high - 0.2 * gain_fall
+    out = np.full_like(time, 0.9)
+    for (start, stop), level, tau in zip(amplify, (low, high, low_again), (TAU, tau_rise, tau_fall)):
+        span = (time >= start) & (time < stop)
+        out[span] = level + (0.9 - level) * np.exp(-(time[span] - start) / tau)
+    return {"time": time, "v(out)": out, "v(vin)": vin,
+            "v(phi1e)": pulse(time, sample), "v(phi2)": pulse(time, amplify)}
+
+
+@pytest.mark.parametrize("tau_rise,tau_fall", [(40e-9, 80e-9), (80e-9, 40e-9)])
+def test_settle_bench_reports_worse_step(tau_rise, tau_fall):
+    figures = settle_post.measure(settle_run(4.0, 4.0, tau_rise, tau_fall))
+    assert figures["settle_ns"] == pytest.approx(80 * math.log(0.4 / BAND), rel=1e-2)
+    assert figures["gain"] == pytest.approx(4.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain_rise,gain_fall", [(3.95, 4.01), (4.01, 3.95)])
+def test_settle_bench_reports_worse_gain(gain_rise, gain_fall):
+    figures = settle_post.measure(settle_run(gain_rise, gain_fall, TAU, TAU))
+    assert figures["gain"] == pytest.approx(3.95, abs=1e-3)
+
+
+def test_settle_bench_gain_sign():
+    figures = settle_post.measure(settle_run(-4.0, -4.0, TAU, TAU))
+    assert figures["gain"] == pytest.approx(-4.0, abs=1e-3)
+
+
+# WAKE BENCH
+def wake_run(final, tau):
+    """Release at 1 us, reset until 1.71 us, wake conversion, reset, second conversion."""
+    time = np.linspace(0, 12e-6, 120001)
+    release = 1e-6
+    amplify = [(release + 710e-9, release + 4.71e-6), (release + 5.72e-6, release + 9.72e-6)]
+    out = np.full_like(time, 0.9)
+    for start, stop in amplify:
+        span = (time >= start) & (time < stop)
+        out[span] = final + (0.9 - final) * np.exp(-(time[span] - start) / tau)
+    return {"time": time, "v(out)": out, "v(pd)": pulse(time, [(0, release)]), "v(phi2)": pulse(time, amplify)}
+
+
+def test_wake_time_from_release():
+    measured, final = wake_post.wake_time(wake_run(1.3, TAU))
+    assert final == pytest.approx(1.3, abs=1e-6)
+    assert measured == pytest.approx(710e-9 + TAU * math.log(0.4 / BAND), rel=1e-2)
+
+
+def test_wake_gives_no_figure_off_target():
+    with pytest.raises(measure.MeasureError):
+        wake_post.wake_time(wake_run(1.25, TAU))
