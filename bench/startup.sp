@@ -1,4 +1,4 @@
-frostamp_bias start-up with its real loads, from a slow supply ramp and a power-down release
+frostamp_bias start-up into its real loads, from a slow supply ramp and a power-down release
 
 * SUPPLIES
 vdda vdda 0 pwl(0 0 200u {vdd})
@@ -32,31 +32,37 @@ vsense mid drain 0
 
 .control
 set num_threads=1
-save i(vsense) i(vref) v(vbn) v(vbp) v(pd)
+save i(vsense) i(vref)
 tran 10n 370u 0 20n
 
-* RAMP START AND POWER-DOWN
+* AFTER THE RAMP
 meas tran iref_ramp find i(vsense) at=290u
-meas tran ipd avg i(vref) from=310u to=320u
+meas tran ref_supply avg i(vref) from=280u to=300u
+
+* POWER-DOWN, FROM 10 US AFTER ENTRY
+meas tran ref_pd avg i(vref) from=310u to=320u
 
 * RESTART AFTER THE RELEASE AT 320 US
-* The settled copy current is the larger of the values before power-down and 50 us after the release,
-* so that a reference stuck in either place still gives a target. A restart that never reaches 90%
-* reads as the full 50 us.
-meas tran iref find i(vsense) at=325u
-meas tran iref_end find i(vsense) at=370u
+* The settled copy current is the larger of the values before power-down and 50 us after the
+* release, so a reference stuck in either place still gives a target. A restart that never
+* reaches 90% reads as the whole 50 us.
+meas tran iref_5us find i(vsense) at=325u
+meas tran iref_50us find i(vsense) at=370u
 let settled = iref_ramp
-if iref_end > iref_ramp
-  let settled = iref_end
+if iref_50us > iref_ramp
+  let settled = iref_50us
 end
 let target = 0.9*settled
 let t90 = 370u
 meas tran t90 when i(vsense)=$&target rise=1 td=320.001u
+
+* RESULTS
 let iref_ramp_ua = iref_ramp*1e6
-let iref_ua = iref*1e6
+let iref_ua = iref_5us*1e6
 let restart_ns = (t90 - 320u)*1e9
-let ref_pd_na = ipd*1e9
-print iref_ramp_ua iref_ua restart_ns ref_pd_na
+let ref_supply_ua = ref_supply*1e6
+let ref_pd_na = ref_pd*1e9
+print iref_ramp_ua iref_ua restart_ns ref_supply_ua ref_pd_na
 .endc
 
 .end

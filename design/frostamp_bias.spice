@@ -13,26 +13,31 @@ xmp2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20
 xrs ns vssa vssa sky130_fd_pr__res_high_po w=0.69 l=13.3
 
 * START-UP
-* The sense chain pulls x up only while vbp - vbn exceeds about one pfet threshold, which holds in
-* the zero-current state (vbp near vdda, vbn near vssa) and never once running, where vbp - vbn is
-* below 0.2 V at every corner. The start-up therefore carries only leakage after the reference runs.
-* series switch, cut in power-down, hand
-xmse s1 pd vbp vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sense device, hand
-xmsp x vbn s1 vdda sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak pull-down, about 1/50 of the unit, so x falls only near the running vbn, hand
-xmsn x vbn vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* kick, pulls vbp down so that MP1 lifts vbn, hand
-xmsi vbp x vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A weak pull-up holds x high, and the kick on, until a small copy of vbn sinks more than the
+* pull-up. That happens at 13% to 64% of Iref over the corners and crossings, and the reference
+* reaches 90% within 25 ns of a power-down release. The test is on current, so a reference
+* stalled part way, with vbn and vbp both near mid-rail, still gets the kick. All sizes by hand.
+* pull-up, 0.18 uA at tt and 0.10 to 0.32 uA over the corners
+xmsu1 su1 vssa vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu2 su2 vssa su1 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsu3 x vssa su2 vdda sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sense, about 1/20 of the unit and 1 um wide, because a 0.42 um copy changes its ratio by a
+* factor of two between sf and fs
+xmss x vbn vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* kick, pulls vbp down so that MP1 lifts vbn
+xmsk vbp x kick vssa sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmks kick pdb vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN
 * pd inverter, pfet L of 0.5 for leakage with vdda across it, hand
 xminvp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminvn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clamps on vbn, vbp and the start-up gate, hand
+* clamps on vbn and vbp, hand
 xmcn vbn pd vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcx x pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* x is held at vdda in power-down while xmks cuts the kick, so the kick acts as soon as pd falls
+* instead of waiting for the pull-up to charge x. The pull-up carries nothing in power-down.
+xmcx x pdb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOADS
 * vbn to the op-amp and wake
@@ -41,8 +46,10 @@ cwvbn vbn vssa 10f
 cwvbp vbp vssa 5f
 * internal nodes
 cwns ns vssa 1f
-cwx x vssa 1f
-cws1 s1 vssa 1f
+cwx x vssa 2f
+cwkick kick vssa 1f
+cwsu1 su1 vssa 1f
+cwsu2 su2 vssa 1f
 cwpdb pdb vssa 2f
 
 .ends frostamp_bias

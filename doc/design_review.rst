@@ -75,5 +75,7 @@ A second set of cases came from a later reading of the plan and is entered under
        which can push the reset past the opening of phi1e.
      - major
      - The wake bench runs twice, with out and sum pulled to vssa in one run and to vdda in the other
-       during power-down and released before pd falls, and reports the worse wake time.
+       during power-down and released before pd falls, and reports the worse wake time. In the wake
+       bench at tt and ss_cold the drifted output is back at vcm about 400 ns after the release, and
+       drift to either rail moved wake_ns by under 1 ns against a run without it.
      - wake (row wake)

@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+Figures come from scratch ngspice decks on the block, unless the entry names a testbench run through
+signoff sim.
 
 Reference
 ---------
@@ -16,18 +18,26 @@ Late start when hot
    vbn of about 0.2 V and switched the kick off early. At ff_hot the reference crawled until vdda
    reached about 1.5 V. A weak 0.42/2 pull-down and a stronger sense pfet fixed it.
 
-No restart with the real load at ss_cold
-   With the op-amp's tail and M7 on vbn, the reference released from power-down without the
-   precharge settled near vbn = 0.36 V and vbp = 0.79 V at ss_cold. There vbp - vbn is below the
-   start-up's sense threshold, so the kick was off while the reference was nearly dead, and the
-   current crept up over tens of microseconds. The startup testbench had loaded vbn with a stand-in
-   gate load and missed it. The testbench now carries the real op-amp and wake cells, and the
-   start-up was redesigned (see the reference's netlist).
+Start-up that let go too early
+   The first start-up sensed vbp - vbn against a pfet threshold. Forced DC runs showed its kick
+   switching off once the copy current passed 4.4 pA at ss_cold (1.1 nA at tt, 57 nA at ff_hot), so
+   the reference started only because the kick overshot. Scratch runs with the op-amp on vbn had
+   reported a reference stalled at ss_cold after a power-down release. The startup testbench with the
+   real op-amp and wake cells on vbn and vbp did not reproduce the stall (the first cut restarted in
+   34 ns at ss_cold), but nothing held the kick on until the reference ran. The start-up now compares
+   a copy of vbn against a weak pull-up and lets go between 13% and 64% of Iref over the corners and
+   crossings. The testbench carries the real loads and reports the restart time.
+
+Start-up pull-up coupled by pd
+   A pull-up gated by pd coupled the start-up node to -0.39 V when pd fell, and the kick waited
+   190 ns at ss_hot. The pull-up gates now sit at vssa, and the start-up node is held at vdda during
+   power-down, so the kick acts as soon as pd falls.
 
 Scratch figures differed from the sign-off runs
    signoff runs ngspice with ngbehavior=hsa, under which a multi-finger device bins on its finger
-   width. Scratch decks without it gave 3% more reference current. Scratch decks now use the same
-   setting, and Rs was trimmed under it.
+   width. Scratch decks without it gave 3% more reference current, and the sizing sweeps failed on a
+   long, narrow pfet of the start-up. Scratch decks and the sizing sweeps now use the same setting,
+   and Rs was trimmed under it.
 
 False current in power-down
    Trapezoidal ringing on the clamped vbn read as about 0.13 uA in the copy device. The startup
@@ -53,7 +63,7 @@ Wake frozen by the M7 gate filter
    The first filter had 100 kohm and a 170 ns time constant. After a power-down release vb7 was
    still about 5 mV short of vbn when phi1e opened at 700 ns, sum was 0.3 to 1.3 mV off, and Cs froze
    that error into the wake conversion (wake_ns read the whole phase, 4709 ns, at tt). The resistor
-   is now 10 kohm, at the cost of some noise (283 uV against 249 uV at tt).
+   is now 10 kohm, at the cost of some noise (283 uV against 249 uV in the noise testbench at tt).
 
 Mirror at L = 0.5 um
    Offset sigma rose to 1.93 mV. The mirror went back to 42/1.

@@ -17,25 +17,29 @@ An input of 0.8 V gives 0.5 V and 1.0 V gives 1.3 V.
 ## Block diagram
 
 ```
-                     phi1  phi2            phi1e
-                      |     |               |
-   vin ----[S1]--+    |     |        +----[S3]----+
-                 |          |        |            |
-   vcm ----[S2]--+--||------+-- sum -+----||------+---- out ---> next stage (2 pF)
-                     Cs 4p  |            Cf 1p    |
-                            |   +---------------+ |
-                            +---| inn           | |
-                                |  frostamp_opamp|-+
-                 vcm -----------| inp           |
-                                +---------------+
-                                  |vbn    |n1 ng
-   pd ---> frostamp_bias ---------+       |
-             |vbn vbp                     |
-   pre --> frostamp_wake -----------------+   (precharges vbn, vbp, n1 and ng after pd falls)
+                                               phi1e
+                                       +-------/ -------+
+            phi1                       |                |
+   vin -----/ -----+                   |     Cf 1 pF    |
+            phi2   |     Cs 4 pF       +-------||-------+
+   vcm -----/ -----+-------||-------+--+                +------+---- out
+                                    | sum                      |   (2 pF, next stage)
+                                    |        +-----------------+
+                                    +--------| inn             |
+   vcm --------------------------------------| inp  opamp      |
+                                             +--+-----------+--+
+                                            vbn |           | n1, ng
+                   +--------------+             |           |
+   pd -------------| bias         |-------------+           |
+                   +--------------+   vbn, vbp  |           |
+                   +--------------+             |           |
+   pre ------------| wake         |-------------+-----------+
+                   +--------------+
 ```
 
-frostamp_sc holds S1, S2, S3, Cs, Cf and the switch drivers. The top level `frostamp` only wires
-the four leaves.
+The transmission-gate switches, Cs, Cf and the switch drivers form frostamp_sc. The other boxes are
+frostamp_bias, frostamp_opamp and frostamp_wake, and pd reaches every block. The top level
+`frostamp` only wires the four leaves.
 
 ## Ports
 
@@ -65,7 +69,34 @@ phi1, then phi2 rises) 700 ns after pd falls.
 
 ## Results
 
-RESULTS_TABLE
+The table below is signoff's own, from `signoff run signoff/frostamp.toml` on the first-cut
+schematic of every block (no layout is drawn yet), over the corners tt, ss_cold, ss_hot and ff_hot,
+with 30 fixed-seed mismatch samples at tt for the offset sigma. That run ended SIGNOFF OPEN: every
+transistor-level row is met, and the rows of the model and the sequencer, which are not built yet,
+stand on `signoff/pending` with the other open items. The stretch noise row is missed at ff_hot.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Settling to 0.8 mV of final value after the 0.8 V output step, from the amplification phase's start | at most 1000 | 442.54 | ns | ss_cold | 227.99 | 442.54 | met on the schematic |
+| Power-down release to an output within 0.8 mV of its final 1.3 V | at most 2000 | 1154.2 | ns | ss_cold | 932.82 | 1154.2 | met on the schematic |
+| Supply current in power-down | at most 300 | 1.3959 | nA | ff_hot | 1.3959 | 1.3959 | met on the schematic |
+| Supply current while amplifying, averaged over a clock cycle | at most 400 | 232.52 | uA | tt | 232.52 | 232.52 | met on the schematic |
+| Loop phase margin in the amplification-phase feedback configuration | at least 55 | 87.22 | deg | ff_hot | 87.22 | 91.65 | met on the schematic |
+| Systematic input offset of the op-amp, without mismatch and before trim | at most 2 | 0.065 | mV | ss_cold | 0.0325 | 0.065 | met on the schematic |
+| Input offset sigma of the op-amp from fixed-seed mismatch, before trim | at most 3 | 0.98624 | mV | tt, sigma of 30 samples | 0.98624 | 0.98624 | met on the schematic (stretch) |
+| Integrated output noise of the op-amp and switches in the amplification phase, estimated from .noise, without sampled kT/C | at most 300 | 326.7 | uV | ff_hot | 231.8 | 326.7 | missed on the schematic (stretch) |
+| Closed-loop gain of the stage, output step over input step | at least 3.96, at most 4.04 | 3.9983 |  | tt | 3.9983 | 3.9983 | met on the schematic |
+| Closed-loop gain of the stage, output step over input step | at least 3.92, at most 4.08 | 3.9943 |  | ff_hot | 3.9943 | 3.9987 | met on the schematic |
+| Loop phase margin in the reset-phase (unity-gain) feedback configuration | at least 45 | 69.93 | deg | ff_hot | 69.93 | 78.13 | met on the schematic |
+| Reference current after a slow supply ramp and a power-down release | at least 1 | 7.0518 | uA | ss_cold | 7.0518 | 13.808 | met on the schematic |
+| Wake-up time of the real-number model against the transistors | at most 10 |  | % |  |  |  | not measured |
+| Failed checks of the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Sequencer outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack of the routed sequencer at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the sequencer after detailed routing | at most 0 |  |  |  |  |  | not measured |
 
 ## Tools
 
