@@ -33,7 +33,7 @@ xdump sum phi1eq sum vdda sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9
 * well_fb follows sum in reset and is held at vssa while amplifying, so neither junction of
 * xs3n conducts when out sits 0.4 V away from sum.
 xwell_on sum well_on well_fb well_fb sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, for pA of sum leakage when off
-xwell_off well_fb well_off vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwell_off well_fb well_off vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, the well node is light
 
 * ISOLATED P-WELLS AND DEEP N-WELL
 * The kit's diodes carry rs = 900e-12 ohm um2, so their series conductance is area/rs, about
@@ -57,6 +57,7 @@ xbuf1n phi1d phi1b vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=
 xbuf1p phi1d phi1b vdda vdda sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PHI2 DRIVERS
+* as phi1
 xinv2n phi2b phi2 vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv2p phi2b phi2 vdda vdda sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbuf2n phi2d phi2b vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,6 +78,7 @@ xinv5p phi1eq phi1ep vdda vdda sky130_fd_pr__pfet_01v8 W=3 L=0.35 nf=1 ad=0.87 a
 * WELL NON-OVERLAP
 * well_on = NOR(phi1ep, well_off) and well_off = NOR(phi1en, well_on), so the well leaves sum
 * only after both halves of the switch are off, and never meets vssa and sum at once.
+* Minimum devices, since the well node is light. The pfets are 0.35 um long as in the drivers.
 xnon1a well_on phi1ep vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnon1b well_on well_off vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnop1a non1 phi1ep vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

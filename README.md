@@ -98,6 +98,23 @@ stand on `signoff/pending` with the other open items. The stretch noise row is m
 | Worst hold slack of the routed sequencer at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the sequencer after detailed routing | at most 0 |  |  |  |  |  | not measured |
 
+## Known limits of the first cut
+
+- The feedback switch leaves a constant output offset after its dummies have taken back most of
+  its charge. In the settle testbench of the signoff run above the outputs are 0.5044 V and
+  1.3041 V at tt and 0.5001 V and 1.2990 V at ff_hot. A constant offset does not change the step
+  gain, which is what the rows judge.
+- The stretch noise row is missed at ff_hot (326.7 uV against 300 uV in the same run). The input
+  pair and M7 dominate.
+- A 2x error in the size of M6 alone moves the systematic offset by only 0.44 mV in a scratch run at
+  tt, because the first stage's gain of about 120 divides it. The planted fault therefore halves M4,
+  which unbalances S6/S4 and the first-stage mirror together, and the offset testbench reads 30 mV
+  (signoff sim of a patched copy at tt).
+- At sf, -40 C, with the output at 1.3 V, Vds1 is 0.133 V in a scratch operating point, short of the
+  0.15 V budget, although no row fails there. The crossing corners are not yet run by a make target.
+- The reference restarts from power-down in 7.9 to 19.4 ns (restart_ns of the startup testbench in the
+  signoff run above), but no row holds that figure.
+
 ## Tools
 
 The project needs ngspice (45), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and
