@@ -4,13 +4,15 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
+DRAWN := frostamp_opamp frostamp_bias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check test signoff sim sizing sizing-data clean
+.PHONY: all check test signoff sim sizing sizing-data layout clean FORCE
 
 all: check
 
-# unit tests, then every sign-off configuration
-check: test signoff
+# unit tests, layouts, then every sign-off configuration
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests sizing
@@ -22,6 +24,16 @@ signoff:
 sim:
 	signoff sim signoff/frostamp.toml $(BENCH) --corner $(CORNER)
 
+# each script runs in a clean folder, since Magic reads any stale .mag it finds there
+layout: $(DRAWN:%=build/gds/%.gds)
+
+$(DRAWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl FORCE
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -n 30 magic.log; exit 1; }
+	test -s $@ || { tail -n 30 build/layout/$*/magic.log; exit 1; }
+
 sizing:
 	$(PYTHON) sizing/size.py
 
@@ -31,3 +43,5 @@ sizing-data:
 
 clean:
 	rm -rf build
+
+FORCE:

@@ -1,4 +1,5 @@
 frostamp loop: phase margins with the loop broken at the op-amp output
+.include "$ROOT/design/frostamp.spice"
 * The leaves are wired as in the top level, except that the op-amp drives xa and a probe
 * (vmeas, vinj, iinj) sits between xa and the network's out. Phases are held: amp=1 is the
 * amplification configuration, amp=0 the reset configuration.
@@ -25,6 +26,7 @@ xamp vdda vssa vcm sum outa vbn pd n1 ng frostamp_opamp
 xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 xsc vdda vssa vin vcm sum out phi1 phi1e phi2 frostamp_sc
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xroutes vssa out vbn vbp frostamp_routes
 
 * PROBE
 Vmeas outa xa 0

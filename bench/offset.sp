@@ -1,4 +1,5 @@
 frostamp offset: op-amp in unity gain at 0.9 V
+.include "$ROOT/design/frostamp.spice"
 * The figure is taken from a transient, after a supply ramp has started the reference and the
 * loop has settled, because a failed operating point would pass silently.
 
@@ -13,7 +14,7 @@ Rinp inps inp 1k
 xbias vdda vssa pd vbn vbp frostamp_bias
 xamp vdda vssa inp out out vbn pd n1 ng frostamp_opamp
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-cwvbp vbp vssa 10f
+xroutes vssa out vbn vbp frostamp_routes
 
 .control
 set num_threads=1

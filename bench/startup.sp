@@ -1,4 +1,5 @@
 frostamp_bias start-up into its real loads, from a slow supply ramp and a power-down release
+.include "$ROOT/design/frostamp.spice"
 
 * SUPPLIES
 vdda vdda 0 pwl(0 0 200u {vdd})
@@ -20,6 +21,7 @@ vinp inps 0 0.9
 rinp inps inp 1k
 xamp vdda vssa inp out out vbn pd n1 ng frostamp_opamp
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+xroutes vssa out vbn vbp frostamp_routes
 vpre pre 0 0
 xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 

@@ -39,17 +39,4 @@ xmcp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd
 * instead of waiting for the pull-up to charge x. The pull-up carries nothing in power-down.
 xmcx x pdb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOADS
-* vbn to the op-amp and wake
-cwvbn vbn vssa 10f
-* vbp to wake
-cwvbp vbp vssa 5f
-* internal nodes
-cwns ns vssa 1f
-cwx x vssa 2f
-cwkick kick vssa 1f
-cwsu1 su1 vssa 1f
-cwsu2 su2 vssa 1f
-cwpdb pdb vssa 2f
-
 .ends frostamp_bias

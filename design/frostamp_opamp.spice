@@ -6,7 +6,7 @@
 * for the pair's 1/f noise and offset
 xm1 ng inn tail vssa sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 xm2 n1 inp tail vssa sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-* three vbn fingers, 30 uA at tt (script: three, 25 uA from SR Cc at the slow corner); with
+* three vbn fingers, 28 uA at tt (script: three, 25 uA from SR Cc at the slow corner); with
 * Cc at 3 pF a smaller tail leaves GB short at ss_hot
 xm5 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
@@ -48,15 +48,5 @@ xminvp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0
 xminvn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc1 n1 pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcg ng pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-cwn1 n1 vssa 5f
-cwng ng vssa 3f
-cwtail tail vssa 3f
-cwnz nz vssa 2f
-cwvb7 vb7 vssa 2f
-* out carries the route and the Cc bottom plates
-cwout out vssa 55f
-cwpdb pdb vssa 2f
 
 .ends frostamp_opamp
