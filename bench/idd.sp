@@ -1,5 +1,6 @@
 frostamp idd: active and power-down supply current, from a transient
 .include "$ROOT/design/frostamp.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * Three normally clocked conversions, then power-down with pd and pre high together, as in
 * the wake sequence. Active current is averaged over the last two whole clock cycles, and
 * power-down current over 10 us from 10 us after entry.
@@ -18,13 +19,22 @@ Vin vins 0 PWL(0 0.8 {tsamp+tper-0.5u} 0.8 {tsamp+tper-0.5u+1n} 1.0)
 Rin vins vin 1k
 
 * PHASES, THREE CONVERSIONS
-Vphi1e phi1e 0 PULSE({vdd} 0 {tsamp} {tedge} {tedge} {tamp+4*tgap} {tper} 3)
-Vphi1 phi1 0 PULSE({vdd} 0 {tsamp+tgap} {tedge} {tedge} {tamp+2*tgap} {tper} 3)
-Vphi2 phi2 0 PULSE(0 {vdd} {tsamp+2*tgap} {tedge} {tedge} {tamp} {tper} 3)
+Vphi1e phi1e_in 0 PULSE({vdd} 0 {tsamp} {tedge} {tedge} {tamp+4*tgap} {tper} 3)
+Vphi1 phi1_in 0 PULSE({vdd} 0 {tsamp+tgap} {tedge} {tedge} {tamp+2*tgap} {tper} 3)
+Vphi2 phi2_in 0 PULSE(0 {vdd} {tsamp+2*tgap} {tedge} {tedge} {tamp} {tper} 3)
 
 * POWER-DOWN ENTRY, PD AND PRE TOGETHER
-Vpd pd 0 PWL(0 0 {tentry} 0 {tentry+1n} {vdd})
-Vpre pre 0 PWL(0 0 {tentry} 0 {tentry+1n} {vdd})
+Vpd pd_in 0 PWL(0 0 {tentry} 0 {tentry+1n} {vdd})
+Vpre pre_in 0 PWL(0 0 {tentry} 0 {tentry+1n} {vdd})
+
+* LOGIC DRIVERS
+* The buffers have a supply of their own, so that i(vdda) is the stage's current alone.
+Vlogic vlogic 0 {vdd}
+xbuf_phi1e phi1e_in vssa vssa vlogic vlogic phi1e sky130_fd_sc_hd__buf_2
+xbuf_phi1 phi1_in vssa vssa vlogic vlogic phi1 sky130_fd_sc_hd__buf_2
+xbuf_phi2 phi2_in vssa vssa vlogic vlogic phi2 sky130_fd_sc_hd__buf_2
+xbuf_pd pd_in vssa vssa vlogic vlogic pd sky130_fd_sc_hd__buf_2
+xbuf_pre pre_in vssa vssa vlogic vlogic pre sky130_fd_sc_hd__buf_2
 
 * STAGE AND NEXT-STAGE LOAD
 xdut vdda vssa vin vcm out phi1 phi1e phi2 pd pre frostamp

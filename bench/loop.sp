@@ -1,5 +1,6 @@
 frostamp loop: phase margins with the loop broken at the op-amp output
 .include "$ROOT/design/frostamp.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * The leaves are wired as in the top level, except that the op-amp drives xa and a probe
 * (vmeas, vinj, iinj) sits between xa and the network's out. Phases are held: amp=1 is the
 * amplification configuration, amp=0 the reset configuration.
@@ -14,11 +15,18 @@ Vin vins 0 1.0
 Rin vins vin 1k
 
 * HELD PHASES
-Vphi1e phi1e 0 {(1-amp)*vdd}
-Vphi1 phi1 0 {(1-amp)*vdd}
-Vphi2 phi2 0 {amp*vdd}
-Vpd pd 0 0
-Vpre pre 0 0
+Vphi1e phi1e_in 0 {(1-amp)*vdd}
+Vphi1 phi1_in 0 {(1-amp)*vdd}
+Vphi2 phi2_in 0 {amp*vdd}
+Vpd pd_in 0 0
+Vpre pre_in 0 0
+
+* LOGIC DRIVERS
+xbuf_phi1e phi1e_in vssa vssa vdda vdda phi1e sky130_fd_sc_hd__buf_2
+xbuf_phi1 phi1_in vssa vssa vdda vdda phi1 sky130_fd_sc_hd__buf_2
+xbuf_phi2 phi2_in vssa vssa vdda vdda phi2 sky130_fd_sc_hd__buf_2
+xbuf_pd pd_in vssa vssa vdda vdda pd sky130_fd_sc_hd__buf_2
+xbuf_pre pre_in vssa vssa vdda vdda pre sky130_fd_sc_hd__buf_2
 
 * STAGE WITH THE LOOP BROKEN
 xbias vdda vssa pd vbn vbp frostamp_bias

@@ -1,5 +1,6 @@
 frostamp noise: output noise in the amplification configuration, from .noise
 .include "$ROOT/design/frostamp.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * ngspice has no periodic noise analysis, so this is an estimate: the op-amp and the switches
 * in the held amplification configuration, 1 kHz to 1 GHz, without the sampled kT/C on Cs.
 .options sparse
@@ -14,11 +15,18 @@ Vin vins 0 1.0
 Rin vins vin 1k noisy=0
 
 * HELD AMPLIFICATION PHASE
-Vphi1e phi1e 0 0
-Vphi1 phi1 0 0
-Vphi2 phi2 0 {vdd}
-Vpd pd 0 0
-Vpre pre 0 0
+Vphi1e phi1e_in 0 0
+Vphi1 phi1_in 0 0
+Vphi2 phi2_in 0 {vdd}
+Vpd pd_in 0 0
+Vpre pre_in 0 0
+
+* LOGIC DRIVERS
+xbuf_phi1e phi1e_in vssa vssa vdda vdda phi1e sky130_fd_sc_hd__buf_2
+xbuf_phi1 phi1_in vssa vssa vdda vdda phi1 sky130_fd_sc_hd__buf_2
+xbuf_phi2 phi2_in vssa vssa vdda vdda phi2 sky130_fd_sc_hd__buf_2
+xbuf_pd pd_in vssa vssa vdda vdda pd sky130_fd_sc_hd__buf_2
+xbuf_pre pre_in vssa vssa vdda vdda pre sky130_fd_sc_hd__buf_2
 
 * STAGE, WIRED AS IN THE TOP LEVEL
 xbias vdda vssa pd vbn vbp frostamp_bias

@@ -1,14 +1,18 @@
 frostamp offset: op-amp in unity gain at 0.9 V
 .include "$ROOT/design/frostamp.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * The figure is taken from a transient, after a supply ramp has started the reference and the
 * loop has settled, because a failed operating point would pass silently.
 
 * SUPPLIES AND INPUT
 Vdda vdda 0 PWL(0 0 1u {vdd})
 Vssa vssa 0 0
-Vpd pd 0 0
+Vpd pd_in 0 0
 Vinp inps 0 0.9
 Rinp inps inp 1k
+
+* LOGIC DRIVERS
+xbuf_pd pd_in vssa vssa vdda vdda pd sky130_fd_sc_hd__buf_2
 
 * REFERENCE, OP-AMP AND LOAD
 xbias vdda vssa pd vbn vbp frostamp_bias

@@ -1,5 +1,6 @@
 frostamp_bias start-up into its real loads, from a slow supply ramp and a power-down release
 .include "$ROOT/design/frostamp.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 * SUPPLIES
 vdda vdda 0 pwl(0 0 200u {vdd})
@@ -9,8 +10,8 @@ vmid mid 0 {vdd/2}
 vref vdda vddref 0
 
 * POWER-DOWN PULSE
-vpd pdsource 0 pwl(0 0 300u 0 300.001u {vdd} 320u {vdd} 320.001u 0)
-rpd pdsource pd 1k
+vpd pd_in 0 pwl(0 0 300u 0 300.001u {vdd} 320u {vdd} 320.001u 0)
+xbuf_pd pd_in vssa vssa vdda vdda pd sky130_fd_sc_hd__buf_2
 
 * REFERENCE
 xbias vddref vssa pd vbn vbp frostamp_bias

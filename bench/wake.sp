@@ -1,5 +1,6 @@
 frostamp wake: power-down release to a settled 1.3 V output
 .include "$ROOT/design/frostamp.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 * TIMING
 * Power-down is entered at tentry and released at trelease. The phases run the wake conversion
@@ -19,13 +20,20 @@ Vin vins 0 1.0
 Rin vins vin 1k
 
 * POWER-DOWN AND PRECHARGE
-Vpd pd 0 PWL(0 0 {tentry} 0 {tentry+1n} {vdd} {trelease} {vdd} {trelease+1n} 0)
-Vpre pre 0 PWL(0 0 {tentry} 0 {tentry+1n} {vdd} {trelease+tpre} {vdd} {trelease+tpre+1n} 0)
+Vpd pd_in 0 PWL(0 0 {tentry} 0 {tentry+1n} {vdd} {trelease} {vdd} {trelease+1n} 0)
+Vpre pre_in 0 PWL(0 0 {tentry} 0 {tentry+1n} {vdd} {trelease+tpre} {vdd} {trelease+tpre+1n} 0)
 
 * PHASES
-Vphi1e phi1e 0 PULSE({vdd} 0 {trelease+tready} {tedge} {tedge} {tamp+4*tgap} {tper})
-Vphi1 phi1 0 PULSE({vdd} 0 {trelease+tready+tgap} {tedge} {tedge} {tamp+2*tgap} {tper})
-Vphi2 phi2 0 PULSE(0 {vdd} {trelease+tready+2*tgap} {tedge} {tedge} {tamp} {tper})
+Vphi1e phi1e_in 0 PULSE({vdd} 0 {trelease+tready} {tedge} {tedge} {tamp+4*tgap} {tper})
+Vphi1 phi1_in 0 PULSE({vdd} 0 {trelease+tready+tgap} {tedge} {tedge} {tamp+2*tgap} {tper})
+Vphi2 phi2_in 0 PULSE(0 {vdd} {trelease+tready+2*tgap} {tedge} {tedge} {tamp} {tper})
+
+* LOGIC DRIVERS
+xbuf_phi1e phi1e_in vssa vssa vdda vdda phi1e sky130_fd_sc_hd__buf_2
+xbuf_phi1 phi1_in vssa vssa vdda vdda phi1 sky130_fd_sc_hd__buf_2
+xbuf_phi2 phi2_in vssa vssa vdda vdda phi2 sky130_fd_sc_hd__buf_2
+xbuf_pd pd_in vssa vssa vdda vdda pd sky130_fd_sc_hd__buf_2
+xbuf_pre pre_in vssa vssa vdda vdda pre sky130_fd_sc_hd__buf_2
 
 * DRIFT DURING POWER-DOWN
 * Out and sum float in power-down and leak towards a rail over a long sleep. A bench-only switch
