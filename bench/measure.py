@@ -1,10 +1,12 @@
-"""Transient measurements shared by the settle and wake benches."""
+"""Measurements shared by the testbenches."""
 
 import numpy as np
 
 FINAL_WINDOW = 100e-9  # final value: mean over the last 100 ns of a phase
 SETTLE_BAND = 0.8e-3   # settled: within 0.8 mV of the final value
 LOGIC_THRESHOLD = 0.5  # share of the swing at which a phase edge is taken
+OPERATING_POINT = {"v(sum)": 0.9, "v(out)": 0.9}  # V, intended with vcm at 0.9 V
+OPERATING_BAND = 50e-3
 
 
 class MeasureError(Exception):
@@ -145,8 +147,23 @@ def loop_gain(voltage_run, current_run):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees at the first fall of |gain| through 1, and that frequency."""
+def check_operating_point(values):
+    """Fail unless every node of OPERATING_POINT lies within the band of its intended voltage."""
+    for node, intended in OPERATING_POINT.items():
+        if node not in values:
+            raise MeasureError(f"no operating point for {node}")
+        if abs(values[node] - intended) > OPERATING_BAND:
+            raise MeasureError(f"{node} is {values[node]:.4f} V, more than 50 mV from {intended} V")
+
+
+def loop_phase(gain):
+    """Unwrapped phase in degrees, shifted by whole turns to start within 180 degrees of 0."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return phase - 360 * np.round(phase[0] / 360)
+
+
+def unity_crossing(gain):
+    """First sample with |gain| at or below 1, and where 1 falls between the sample before and it."""
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
@@ -154,11 +171,33 @@ def phase_margin(frequency, gain):
     if len(below) == 0:
         raise MeasureError("loop gain never falls to 1")
     index = below[0]
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * np.round(phase[0] / 360)
     log_magnitude = np.log(magnitude[index - 1:index + 1])
-    log_frequency = np.log(frequency[index - 1:index + 1])
-    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
-    crossing = np.exp(log_frequency[0] + fraction * (log_frequency[1] - log_frequency[0]))
+    return index, log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+
+
+def log_between(values, index, fraction):
+    """Geometric interpolation from sample index - 1 towards sample index."""
+    return float(np.exp(np.log(values[index - 1]) + fraction * np.log(values[index] / values[index - 1])))
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first fall of |gain| through 1, and that frequency."""
+    index, fraction = unity_crossing(gain)
+    phase = loop_phase(gain)
     phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return 180 + phase_at, crossing
+    return 180 + phase_at, log_between(frequency, index, fraction)
+
+
+def gain_margin(frequency, gain):
+    """Gain margin in dB at the first -180 degrees of phase above the crossover, and that frequency."""
+    if phase_margin(frequency, gain)[0] <= 0:
+        raise MeasureError("loop phase is already past -180 degrees at the unity-gain crossover")
+    index, _ = unity_crossing(gain)
+    phase = loop_phase(gain)
+    past = np.nonzero(phase[index:] <= -180)[0]
+    if len(past) == 0:
+        raise MeasureError("loop phase never reaches -180 degrees within the sweep")
+    index += past[0]
+    fraction = (phase[index - 1] + 180) / (phase[index - 1] - phase[index])
+    magnitude = log_between(np.abs(gain), index, fraction)
+    return float(-20 * np.log10(magnitude)), log_between(frequency, index, fraction)

@@ -3,16 +3,13 @@
 import os
 import sys
 
-from loop_post import check_operating_point
-from measure import MeasureError, read_point
-
-OPERATING_NODES = ["v(sum)", "v(out)"]
+from measure import OPERATING_POINT, MeasureError, check_operating_point, read_point
 
 
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
-        check_operating_point(read_point(os.path.join(folder, "noise_op.txt"), OPERATING_NODES))
+        check_operating_point(read_point(os.path.join(folder, "noise_op.txt"), list(OPERATING_POINT)))
         noise = read_point(os.path.join(folder, "noise_total.txt"), ["out_uvrms_total"])["out_uvrms_total"]
     except (MeasureError, KeyError) as error:
         print(f"noise: no figure: {error}", file=sys.stderr)

@@ -51,6 +51,13 @@ def test_probe_phase_margin(toy_runs):
     assert margin == pytest.approx(180 + np.degrees(np.angle(expected[index])), abs=0.3)
 
 
+# The toy has two poles, so its phase only nears -180 degrees (-179.3 at 1 GHz).
+def test_probe_two_pole_loop_has_no_gain_margin(toy_runs):
+    voltage_run, current_run = toy_runs
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(voltage_run["frequency"], measure.loop_gain(voltage_run, current_run))
+
+
 def test_voltage_injection_alone_is_not_the_loop_gain(toy_runs):
     voltage_run, _ = toy_runs
     tv = -voltage_run["v(xa)"] / voltage_run["v(out)"]
@@ -64,12 +71,6 @@ def test_no_crossing_fails():
         measure.phase_margin(frequency, 1e3 * np.ones_like(frequency, dtype=complex))
 
 
-def test_operating_point_off_gives_no_figure():
-    with pytest.raises(measure.MeasureError):
-        loop_post.check_operating_point({"v(sum)": 0.9, "v(out)": 0.96})
-    loop_post.check_operating_point({"v(sum)": 0.89, "v(out)": 0.93})
-
-
 def test_missing_run_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        loop_post.margin(str(tmp_path), "amp")
+        loop_post.margins(str(tmp_path), "amp")

@@ -161,3 +161,85 @@ def test_wake_time_from_release():
 def test_wake_gives_no_figure_off_target():
     with pytest.raises(measure.MeasureError):
         wake_post.wake_time(wake_run(1.25, TAU))
+
+
+# OPERATING POINT
+@pytest.mark.parametrize("offset", [0.049, -0.049])
+def test_operating_point_inside_band_passes(offset):
+    measure.check_operating_point({node: value + offset for node, value in measure.OPERATING_POINT.items()})
+
+
+@pytest.mark.parametrize("offset", [0.051, -0.051])
+@pytest.mark.parametrize("node", list(measure.OPERATING_POINT))
+def test_operating_point_outside_band_fails(node, offset):
+    values = dict(measure.OPERATING_POINT)
+    values[node] += offset
+    with pytest.raises(measure.MeasureError):
+        measure.check_operating_point(values)
+
+
+@pytest.mark.parametrize("node", list(measure.OPERATING_POINT))
+def test_operating_point_missing_node_fails(node):
+    values = dict(measure.OPERATING_POINT)
+    del values[node]
+    with pytest.raises(measure.MeasureError):
+        measure.check_operating_point(values)
+
+
+# GAIN MARGIN
+SWEEP = np.logspace(3, 9, 121)  # 20 points a decade, as in the loop bench
+
+
+def pole_loop(frequency, dc_gain, poles):
+    s = 2j * np.pi * frequency
+    gain = dc_gain * np.ones_like(s)
+    for pole in poles:
+        gain /= 1 + s / (2 * np.pi * pole)
+    return gain
+
+
+def shaped_loop(frequency, knots, phases):
+    """Integrator-like |T| of 1 at 10 MHz, with a phase linear in log frequency between knots."""
+    phase = np.interp(np.log10(frequency), np.log10(knots), phases)
+    return 1e7 / frequency * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("dc_gain", [2.0, 4.0, 6.0])
+@pytest.mark.parametrize("pole", [1e6, 3.3e6])
+def test_gain_margin_of_three_equal_poles(dc_gain, pole):
+    margin, frequency = measure.gain_margin(SWEEP, pole_loop(SWEEP, dc_gain, [pole] * 3))
+    assert margin == pytest.approx(20 * math.log10(8 / dc_gain), abs=0.05)
+    assert frequency == pytest.approx(math.sqrt(3) * pole, rel=2e-3)
+
+
+# Off-grid sweep, so the -180 degree point at 31.6 MHz falls between two samples.
+@pytest.mark.parametrize("knots,phases", [
+    ([1e3, 1e4, 1e5, 1e6, 1e9], [-90, -200, -200, -120, -240]),  # dips past -180 below the crossover
+    ([1e3, 1e6, 1e8, 10**8.5, 1e9], [-90, -120, -200, -150, -250]),  # crosses -180 twice above it
+])
+def test_gain_margin_takes_first_crossing_above_crossover(knots, phases):
+    sweep = np.logspace(3, 9, 123)
+    margin, frequency = measure.gain_margin(sweep, shaped_loop(sweep, knots, phases))
+    assert margin == pytest.approx(10.0, abs=1e-6)
+    assert frequency == pytest.approx(10**7.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("poles", [[1e4], [1e4, 1e7]])
+def test_gain_margin_without_phase_crossing_fails(poles):
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(SWEEP, pole_loop(SWEEP, 1e3, poles))
+
+
+def test_gain_margin_beyond_sweep_fails():
+    sweep = np.logspace(3, 5.15, 44)  # crossover at 123 kHz inside, -180 degrees at 173 kHz outside
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(sweep, pole_loop(sweep, 4.0, [1e5] * 3))
+
+
+@pytest.mark.parametrize("gain", [
+    pole_loop(SWEEP, 16.0, [1e6] * 3),
+    shaped_loop(SWEEP, [1e3, 1e6, 1e9], [-90, -200, -250]),
+])
+def test_gain_margin_past_180_at_crossover_fails(gain):
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(SWEEP, gain)
