@@ -36,7 +36,7 @@ $(DRAWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl FORCE
 
 # outside CI: the crossings of the specification's ranges, and mismatch at ss_cold
 crossings: layout
-	signoff run crossings/frostamp.toml
+	signoff run crossings/crossings.toml
 
 mismatch: layout
 	signoff run crossings/mismatch.toml
