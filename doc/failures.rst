@@ -72,6 +72,23 @@ Headroom at sf, -40 C
    Vds1 was 0.09 V with a 21/1 mirror. 42/1 brings it to 0.133 V, still short of the 0.15 V budget
    at that crossing, although no row fails there.
 
+Output noise at ff_hot, three attempts
+   The stretch noise row reads 326.7 uV at ff_hot against 300 uV (noise testbench, schematic).
+   A per-device breakdown of that run puts the input pair (thermal and 1/f) near 30% of the noise
+   power, the reference's devices copied into out by M7 near 23%, M3 and M4 14%, M7 itself 9%, and
+   Rf, Rz and M6 the rest. Each attempt below was made in a scratch copy of the project and judged
+   with signoff sim or signoff run on that copy. None was taken, so the row stays missed.
+
+   1. A slower M7 gate filter, 10 kohm with four times the MOS capacitor (tau about 64 ns), gave
+      295.6 uV. The wake testbench then read the whole amplification phase (4709 ns) at ss_hot,
+      because vb7 still lagged vbn when phi1e opened and Cs froze the error. 20 kohm with three
+      times the capacitor gave 294.3 uV and failed the wake at ss_cold and ss_hot the same way.
+   2. Cc of 4 pF with a 40 uA tail (four vbn fingers, M6 at 54 fingers to keep S6/S4 = 2 S7/S5),
+      which keeps GB and the slew rate and lowers the kT/Cc floor, gave 300.8 uV.
+   3. Attempt 2 with a 20 kohm, 28/10 filter gave 279.6 uV, and every row held at the four
+      corners. It was not taken, because settling at ss_cold rose from 442.5 to 465.5 ns and the
+      wake from 1154 to 1179 ns, margin given up on two binding rows for a stretch row.
+
 Switched-capacitor network and wake
 -----------------------------------
 

@@ -1,0 +1,66 @@
+Crossings and mismatch
+======================
+
+The four sign-off corners hold each end of process, supply and temperature together. Here the stage
+is also run where the specification's ranges cross, outside CI, with every testbench of the sign-off
+and the specification's limit on each row.
+
+==============  =======  ======  =====  =========
+Crossing        Process  Supply  Temp   Passives
+==============  =======  ======  =====  =========
+sf_cold         sf       1.62 V  -40 C  typical
+fs_cold         fs       1.62 V  -40 C  typical
+ff_cold         ff       1.98 V  -40 C  typical
+ff_hot_low      ff       1.62 V  85 C   typical
+ss_hot_high     ss       1.98 V  85 C   typical
+ff_hot_rc_high  ff       1.98 V  85 C   res and cap high
+ss_cold_rc_low  ss       1.62 V  -40 C  res and cap low
+==============  =======  ======  =====  =========
+
+Mismatch is run at ss_cold, where settling and the wake have the least margin, with 30 fixed-seed
+samples of settle, wake and loop. Every sample must hold the row's limit.
+
+The commands are ``make crossings`` (``signoff run crossings/crossings.toml``) and ``make mismatch``
+(``signoff run crossings/mismatch.toml``). The tables below were typed out from each run's
+``spec/values.csv`` by ``doc/values_table.py``.
+
+Schematic, before the layout
+----------------------------
+
+``signoff run crossings/crossings.toml`` at commit 211421c, every cell from its schematic, ended in
+SIGNOFF PASS. Every row holds at every crossing. The stretch noise row is over 300 uV at ff_hot_low
+and ss_hot_high, as it is at ff_hot.
+
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+Row          Unit  sf_cold  fs_cold  ff_cold  ff_hot_low  ss_hot_high  ff_hot_rc_high  ss_cold_rc_low
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+settle       ns    351.3    343.7    319.5    335.0       299.9        419.7           250.3
+gain               3.996    3.998    3.995    3.995       3.994        3.998           3.998
+wake         ns    1060.4   1053.7   1024.1   1043.2      1003.5       1125.4          962.8
+idd_pd       nA    0.2248   0.2419   0.3131   1.233       0.8899       1.373           0.2371
+pm_amp       deg   88.70    91.91    88.01    88.18       88.24        88.72           91.08
+pm_reset     deg   74.09    66.03    74.11    71.64       73.78        76.56           72.72
+vos_sys      mV    0.0788   0.0624   0.0341   0.05        0.0367       0.0297          0.0713
+ref_startup  uA    7.843    8.239    8.525    10.52       11.94        9.551           10.18
+noise        uV    243.3    242.9    246.7    308.0       311.5        295.4           255.9
+gm_amp       dB    29.23    24.36    25.67    27.47       25.49        26.40           24.63
+gm_reset     dB    15.68    17.95    16.69    17.50       16.34        18.10           14.17
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+
+At sf_cold, 1.62 V and 1.3 V out, a scratch operating point of the first cut gave Vds1 of 0.133 V
+against the 0.15 V headroom budget. The run above shows no row that moves there: settling, gain and
+the wake at sf_cold lie between their tt and ss_cold figures.
+
+``signoff run crossings/mismatch.toml`` at commit 211421c (schematic) ended in SIGNOFF PASS. The
+worst of the 30 samples at ss_cold:
+
+========  ====  ======  ================  =======
+Row       Unit  Worst   Range             Limit
+========  ====  ======  ================  =======
+settle    ns    549.8   358.4 to 549.8    <= 1000
+wake      ns    1268.8  1070.1 to 1268.8  <= 2000
+pm_amp    deg   90.40   90.40 to 93.45    >= 55
+pm_reset  deg   73.86   73.86 to 83.31    >= 45
+gm_amp    dB    23.19   23.19 to 28.05    >= 10
+gm_reset  dB    12.97   12.97 to 17.74    >= 10
+========  ====  ======  ================  =======
