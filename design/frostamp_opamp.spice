@@ -2,7 +2,7 @@
 
 * INPUT PAIR AND TAIL
 * inn drives the diode side, so it is the inverting input
-* W/L 96 for gm/Id about 22 at 15 uA (script: 111 at IC 0.3); L = 1 and WL = 96 um2 by hand
+* W/L 96 for gm/Id about 23 at 14 uA (script: 111 at IC 0.3); L = 1 and WL = 96 um2 by hand
 * for the pair's 1/f noise and offset
 xm1 ng inn tail vssa sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 xm2 n1 inp tail vssa sky130_fd_pr__nfet_01v8 W=96 L=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
