@@ -7,7 +7,7 @@ CORNER ?= tt
 DRAWN := frostamp_opamp frostamp_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check test signoff sim crossings mismatch sizing sizing-data layout clean FORCE
+.PHONY: all check test signoff sim crossings mismatch sizing sizing-data layout layout-png clean FORCE
 
 all: check
 
@@ -33,6 +33,10 @@ $(DRAWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl FORCE
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
 		|| { tail -n 30 magic.log; exit 1; }
 	test -s $@ || { tail -n 30 build/layout/$*/magic.log; exit 1; }
+
+# the layout plots in doc/
+layout-png: layout
+	@set -e; for cell in $(DRAWN); do $(PYTHON_EXE) doc/layout_png.py build/gds/$$cell.gds doc/$$cell.png; done
 
 # outside CI: the crossings of the specification's ranges, and mismatch at ss_cold
 crossings: layout
