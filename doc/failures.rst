@@ -108,6 +108,20 @@ vbp replica off by 8 mV
    The enable switches sat on the source side of the replica's current sinks and cut their
    gate-source voltage. They moved to the drain side.
 
+Layout
+------
+
+Guard-ring contacts at the corners
+   With met1 contacts on every side of a generated guard ring, a lone device already failed
+   Magic's mcon.2 and met1.1 rules where two contacted sides meet. Every ring now takes contacts
+   on its top and bottom edges only, and the op-amp's script paints met1 over the two sides, so
+   each ring is still a closed met1 loop for the source currents that return through it.
+
+Rings of unequal devices overlapped
+   Abutting two rings of different heights, or offset from each other, put their contacts out of
+   line and broke the licon and mcon spacing. Only identical devices abut. The reference's small
+   pfets sit 0.6 um apart with a painted n-well joining their wells.
+
 Testbenches
 -----------
 
