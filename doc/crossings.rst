@@ -24,6 +24,43 @@ The commands are ``make crossings`` (``signoff run crossings/crossings.toml``) a
 (``signoff run crossings/mismatch.toml``). The tables below were typed out from each run's
 ``spec/values.csv`` by ``doc/values_table.py``.
 
+Extracted cells
+---------------
+
+``make crossings`` at commit f497e04, with the op-amp and the reference from their extracted
+layouts and the route estimates of the top level, ended in SIGNOFF PASS. Every row holds at every
+crossing. The stretch noise row is over 300 uV at ff_hot_low and ss_hot_high.
+
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+Row          Unit  sf_cold  fs_cold  ff_cold  ff_hot_low  ss_hot_high  ff_hot_rc_high  ss_cold_rc_low
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+settle       ns    354.0    371.6    328.3    345.2       319.2        431.4           267.1
+gain               3.996    3.998    4.006    3.995       3.998        3.998           3.998
+wake         ns    1061.8   1081.3   1032.2   1052.8      1023.6       1137.1          979.1
+idd_pd       nA    0.5489   0.6336   0.6723   1.771       1.517        1.944           0.6147
+pm_amp       deg   88.69    91.23    87.93    88.05       87.97        88.57           90.57
+pm_reset     deg   74.57    65.08    74.43    71.80       73.28        76.61           71.96
+vos_sys      mV    0.094    0.0554   0.0356   0.0524      0.0351       0.0314          0.0687
+ref_startup  uA    8.086    8.086    8.649    10.65       11.83        9.642           10.11
+noise        uV    238.7    238.3    242.0    301.8       305.1        290.0           250.7
+gm_amp       dB    26.77    23.35    24.56    25.91       24.44        25.35           23.30
+gm_reset     dB    14.97    17.87    16.03    16.87       16.00        17.44           13.99
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+
+``make mismatch`` at commit f497e04 (extracted cells) ended in SIGNOFF PASS. The worst of the 30
+samples at ss_cold, against 469.7 ns of settling and 1185.5 ns of wake without mismatch:
+
+========  ====  ======  ================  =======
+Row       Unit  Worst   Range             Limit
+========  ====  ======  ================  =======
+settle    ns    575.7   388.7 to 575.7    <= 1000
+wake      ns    1295.0  1099.0 to 1295.0  <= 2000
+pm_amp    deg   89.69   89.69 to 92.75    >= 55
+pm_reset  deg   73.43   73.43 to 81.73    >= 45
+gm_amp    dB    22.06   22.06 to 26.82    >= 10
+gm_reset  dB    12.98   12.98 to 17.26    >= 10
+========  ====  ======  ================  =======
+
 Schematic, before the layout
 ----------------------------
 

@@ -1,4 +1,4 @@
-"""Type out a signoff run's spec/values.csv as an RST simple table, one column a corner."""
+"""Type out a signoff run's spec/values.csv as a table, one column a corner (RST, or --markdown)."""
 
 import csv
 import sys
@@ -22,13 +22,21 @@ def number(value):
     return f"{value:.4g}"
 
 
-def main(path):
+def markdown(table):
+    lines = ["| " + " | ".join(table[0]) + " |", "|" + "---|" * len(table[0])]
+    return "\n".join(lines + ["| " + " | ".join(line) + " |" for line in table[1:]])
+
+
+def main(path, style):
     rows, corners = read_values(path)
     if not rows:
         sys.exit(f"{path}: no values")
     table = [["Row", "Unit"] + corners]
     for (row, unit), values in rows.items():
         table.append([row, unit] + [number(values[c]) if c in values else "" for c in corners])
+    if style == "--markdown":
+        print(markdown(table))
+        return
     widths = [max(len(line[i]) for line in table) for i in range(len(table[0]))]
     rule = "  ".join("=" * width for width in widths)
     text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(table[0], widths)).rstrip(), rule]
@@ -37,4 +45,6 @@ def main(path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3) or sys.argv[2:] not in ([], ["--markdown"]):
+        sys.exit("usage: values_table.py VALUES.csv [--markdown]")
+    main(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else "")
