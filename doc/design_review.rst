@@ -87,7 +87,7 @@ A second set of cases came from a later reading of the plan and is entered under
      - The route estimates sit in frostamp_routes in the top-level netlist, which LVS never
        compares. The top level places it, and so does every testbench that wires the leaves itself.
      - every row of signoff/frostamp.toml on the extracted cells, and the crossings on the extracted
-       cells (doc/crossings.rst)
+       cells (Crossings and mismatch)
    * - R15
      - At sf, -40 C, 1.62 V with out at 1.3 V, an operating point of the first cut gave Vds1 of
        0.133 V, short of the 0.15 V headroom budget.
@@ -95,4 +95,4 @@ A second set of cases came from a later reading of the plan and is entered under
      - None in the circuit. The pair runs in weak inversion, where about four thermal voltages
        (80 mV at -40 C) keep it saturated, and no row moves: in the crossings run settling, gain
        and the wake at sf_cold lie between their tt and ss_cold figures.
-     - crossings run at sf_cold (rows settle, gain, wake), doc/crossings.rst
+     - crossings run at sf_cold (rows settle, gain, wake), in Crossings and mismatch

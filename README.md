@@ -73,8 +73,11 @@ The op-amp and the reference are drawn (`layout/`) and simulated from their extr
 with wiring capacitance only. The wake network and the switched-capacitor network are still
 schematics, with estimated wire loads. Every figure also carries the estimates of the routes between
 the cells (55 fF on out, 10 fF on vbn, 5 fF on vbp, in `frostamp_routes` of the top level), which no
-cell's extraction sees. signoff marks a row "on the schematic" while any cell of its bench is one,
-so every row below reads that way although two of its four cells are extracted.
+cell's extraction sees. signoff's status reads "on the schematic" for every row below, because each
+testbench also holds cells simulated from their netlists (at the least the kit's buffers). The offset testbench holds only the extracted op-amp and
+reference (and the kit's buffer on pd). The other testbenches hold both extracted cells beside the
+schematic of the wake network, and all but the startup testbench the schematic of the
+switched-capacitor network too.
 
 The table below is signoff's own, from `make signoff` at commit 781d892, over the corners tt,
 ss_cold, ss_hot and ff_hot, with 30 fixed-seed mismatch samples at tt for the offset sigma. That
