@@ -205,7 +205,7 @@ second MN1, which LVS catches.
 |---|---|
 | design | one hand-written SPICE subcircuit per block, and the top level with the route estimates |
 | layout | one Magic Tcl script per drawn cell, placing the kit's generated devices |
-| bench | ngspice testbenches, the Python measurements that read their waveforms, and the cells and testbenches that the sign-off and the crossings share (`stage.toml`) |
+| bench | ngspice testbenches, the Python measurements that read their waveforms, the cells and testbenches that the sign-off and the crossings share (`stage.toml`), and the corners of the drawn cells' own configurations |
 | sizing | the sizing script, its sweep decks and their data |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | crossings | the configurations of the crossings and of the mismatch run at ss_cold, outside CI |
