@@ -180,20 +180,24 @@ def log_between(values, index, fraction):
     return float(np.exp(np.log(values[index - 1]) + fraction * np.log(values[index] / values[index - 1])))
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees at the first fall of |gain| through 1, and that frequency."""
+def crossover_phase(gain):
+    """Unwrapped phase, the unity crossing (sample and fraction) and the phase interpolated there."""
     index, fraction = unity_crossing(gain)
     phase = loop_phase(gain)
-    phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return phase, index, fraction, phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first fall of |gain| through 1, and that frequency."""
+    _, index, fraction, phase_at = crossover_phase(gain)
     return 180 + phase_at, log_between(frequency, index, fraction)
 
 
 def gain_margin(frequency, gain):
     """Gain margin in dB at the first -180 degrees of phase above the crossover, and that frequency."""
-    if phase_margin(frequency, gain)[0] <= 0:
+    phase, index, _, phase_at = crossover_phase(gain)
+    if phase_at <= -180:
         raise MeasureError("loop phase is already past -180 degrees at the unity-gain crossover")
-    index, _ = unity_crossing(gain)
-    phase = loop_phase(gain)
     past = np.nonzero(phase[index:] <= -180)[0]
     if len(past) == 0:
         raise MeasureError("loop phase never reaches -180 degrees within the sweep")
