@@ -7,7 +7,7 @@ CORNER ?= tt
 DRAWN := frostamp_opamp frostamp_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check test signoff sim crossings mismatch sizing sizing-data layout layout-png clean FORCE
+.PHONY: all check test signoff sim crossings mismatch sizing sizing-data layout layout-png flow seq-spice current-rate clean FORCE
 
 all: check
 
@@ -51,6 +51,23 @@ sizing:
 # the reference sweep reads design/frostamp_bias.spice: rerun after the reference changes
 sizing-data:
 	cd sizing && ngspice -b device.sp && ngspice -b reference.sp && rm -f bsim4v5.out
+
+# the wake sequencer through the stock OpenROAD flow, from scratch in build/flow
+flow:
+	rm -rf build/flow
+	mkdir -p build/flow
+	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow finish
+
+# its cells as the kit's transistor netlists, for the idd testbench
+seq-spice: flow
+	$(PYTHON) flow/seq_spice.py build/flow/results/sky130hd/frostamp_seq/base design/frostamp_seq.spice
+
+# outside CI: supply current against sample rate from the model, with the model and idd benches'
+# tt runs of the last sign-off run
+MODEL_RUN ?= build/signoff/frostamp/spec/model/tt
+IDD_RUN ?= build/signoff/frostamp/spec/idd/tt
+current-rate:
+	$(PYTHON) doc/current_rate.py $(MODEL_RUN) $(IDD_RUN) doc/current_rate.png
 
 clean:
 	rm -rf build

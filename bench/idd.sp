@@ -1,9 +1,10 @@
 frostamp idd: active and power-down supply current, from a transient
 .include "$ROOT/design/frostamp.spice"
+.include "$ROOT/design/frostamp_seq.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * Three normally clocked conversions, then power-down with pd and pre high together, as in
-* the wake sequence. Active current is averaged over the last two whole clock cycles, and
-* power-down current over 10 us from 10 us after entry.
+* the wake sequence, beside the sequencer's cells asleep. Active current is averaged over the
+* last two whole clock cycles, and power-down current over 10 us from 10 us after entry.
 
 * TIMING
 .param tsamp=3u tamp=4u treset=1u tgap=5n tedge=0.5n
@@ -35,6 +36,15 @@ xbuf_phi1 phi1_in vssa vssa vlogic vlogic phi1 sky130_fd_sc_hd__buf_2
 xbuf_phi2 phi2_in vssa vssa vlogic vlogic phi2 sky130_fd_sc_hd__buf_2
 xbuf_pd pd_in vssa vssa vlogic vlogic pd sky130_fd_sc_hd__buf_2
 xbuf_pre pre_in vssa vssa vlogic vlogic pre sky130_fd_sc_hd__buf_2
+
+* SEQUENCER, ASLEEP WITH ITS CLOCK STOPPED
+* Its cells sit on vdda, so that both currents include their leakage. It is reset once, and its
+* clock and wake are then held low, as in power-down.
+Vseq_rst seq_rst_in 0 PWL(0 0 100n 0 {100n+tedge} {vdd})
+xbuf_seq_clk vssa vssa vssa vlogic vlogic seq_clk sky130_fd_sc_hd__buf_2
+xbuf_seq_rst seq_rst_in vssa vssa vlogic vlogic seq_rst_n sky130_fd_sc_hd__buf_2
+xbuf_seq_wake vssa vssa vssa vlogic vlogic seq_wake sky130_fd_sc_hd__buf_2
+xseq seq_clk seq_rst_n seq_wake seq_pd seq_pre seq_ready vdda vssa frostamp_seq
 
 * STAGE AND NEXT-STAGE LOAD
 xdut vdda vssa vin vcm out phi1 phi1e phi2 pd pre frostamp

@@ -47,6 +47,8 @@ set wr_vecnames
 op
 wrdata noise_op.txt v(sum) v(out)
 noise v(out) Vcm dec 20 1k 1g
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let out_uvrms_total = onoise_total*1e6
 wrdata noise_total.txt out_uvrms_total

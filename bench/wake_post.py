@@ -1,26 +1,48 @@
-"""Wake time from the wake bench's two runs, out and sum drifted low and high."""
+"""Wake and ready times from the wake bench's two measured wakes, out drifted low and high."""
 
 import os
 import sys
+
+import numpy as np
 
 from measure import MeasureError, edges, final_value, read_wrdata, settle_time, worst
 
 TARGET = 1.3         # V, the output that the wake conversion must reach
 TARGET_BAND = 20e-3  # a final value further off gives no figure
 PHASE_END_GUARD = 1e-9
-RUNS = ("low", "high")
+DRIFTS = ("low", "high")  # the first and second measured wake
+COLUMNS = ["v(out)", "v(pd)", "v(pre)", "v(ready)", "v(phi2)"]
 
 
-def wake_time(run):
-    time, out = run["time"], run["v(out)"]
+def first_after(times, start, end, what):
+    inside = times[(times > start) & (times < end)]
+    if len(inside) == 0:
+        raise MeasureError(f"no {what} between {start * 1e6:.3f} and {end * 1e6:.3f} us")
+    return inside[0]
+
+
+def wakes(run):
+    """Release and end of each measured wake: the first of three pd releases is the start-up."""
+    time = run["time"]
     releases = edges(time, run["v(pd)"], rising=False)
-    if len(releases) != 1:
-        raise MeasureError(f"expected one power-down release, found {len(releases)}")
-    release = releases[0]
+    sleeps = edges(time, run["v(pd)"], rising=True)
+    # pd is low until the logic's first event, so the record may start with a rising pd
+    if len(releases):
+        sleeps = sleeps[sleeps > releases[0]]
+    if len(releases) != 3 or len(sleeps) != 2:
+        raise MeasureError(f"expected three power-down releases and two sleeps, "
+                           f"found {len(releases)} and {len(sleeps)}")
+    return [(releases[1], sleeps[1]), (releases[2], time[-1])]
+
+
+def wake_time(run, release, end):
+    """Release to the wake conversion's settling within the band of the next conversion's final value."""
+    time, out = run["time"], run["v(out)"]
     starts = edges(time, run["v(phi2)"], rising=True)
     ends = edges(time, run["v(phi2)"], rising=False)
-    starts, ends = starts[starts > release], ends[ends > release]
-    if len(starts) != 2 or len(ends) != 2:
+    starts = starts[(starts > release) & (starts < end)]
+    ends = ends[(ends > release) & (ends < end)]
+    if len(starts) < 2 or len(ends) < 2 or not starts[0] < ends[0] < starts[1] < ends[1]:
         raise MeasureError("expected the wake conversion and one normally clocked conversion after the release")
     final = final_value(time, out, ends[1] - PHASE_END_GUARD)
     if abs(final - TARGET) > TARGET_BAND:
@@ -28,20 +50,39 @@ def wake_time(run):
     return settle_time(time, out, release, ends[0] - PHASE_END_GUARD, final), final
 
 
-def main():
+def ready_time(run, release, end):
+    """Release to ready. The op-amp has its full gain only once pre has fallen, so ready must follow it."""
+    time = run["time"]
+    ready = first_after(edges(time, run["v(ready)"], rising=True), release, end, "ready")
+    pre = first_after(edges(time, run["v(pre)"], rising=False), release, end, "pre release")
+    if pre >= ready:
+        raise MeasureError(f"pre falls {(pre - ready) * 1e9:.1f} ns after ready rises")
+    return ready - release, pre - release
+
+
+def measure(run):
     figures = {}
+    for drift, (release, end) in zip(DRIFTS, wakes(run)):
+        wake, final = wake_time(run, release, end)
+        ready, pre = ready_time(run, release, end)
+        figures[f"wake_{drift}_ns"] = wake * 1e9
+        figures[f"final_{drift}_v"] = final
+        figures[f"ready_{drift}_ns"] = ready * 1e9
+        figures[f"pre_{drift}_ns"] = pre * 1e9
+    figures["wake_ns"] = worst([figures[f"wake_{d}_ns"] for d in DRIFTS], key=lambda value: value)
+    figures["ready_ns"] = worst([figures[f"ready_{d}_ns"] for d in DRIFTS], key=lambda value: value)
+    return figures
+
+
+def main():
     try:
-        for drift in RUNS:
-            run = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], f"wake_{drift}.txt"),
-                              ["v(out)", "v(pd)", "v(phi2)"])
-            figures[drift] = wake_time(run)
+        run = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt"), COLUMNS)
+        figures = measure(run)
     except (MeasureError, KeyError) as error:
         print(f"wake: no figure: {error}", file=sys.stderr)
         return 1
-    print(f"wake_ns = {worst([figures[d][0] for d in RUNS], key=lambda value: value) * 1e9:.6g}")
-    for drift in RUNS:
-        print(f"wake_{drift}_ns = {figures[drift][0] * 1e9:.6g}")
-        print(f"final_{drift}_v = {figures[drift][1]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

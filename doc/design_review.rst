@@ -79,6 +79,42 @@ A second set of cases came from a later reading of the plan and is entered under
        bench at tt and ss_cold the drifted output is back at vcm about 400 ns after the release, and
        drift to either rail moved wake_ns by under 1 ns against a run without it.
      - wake (row wake)
+   * - R10
+     - The sequencer runs on vdda from a 50 MHz clock. Its flip-flops' clock pins alone would draw
+       microamps in power-down, many times the power-down limit, and no bench saw it: the idd
+       bench had no sequencer, and in the wake bench the flip-flops run in Icarus.
+     - serious
+     - The clock may stop while the stage sleeps. It runs from wake's rise until ready, and for
+       four cycles after wake falls. The idd bench holds the sequencer's routed cells as the
+       kit's transistor netlists on vdda, asleep with the clock stopped. The current with the
+       clock left running is a datasheet figure.
+     - idd (row idd_pd at ff_hot), with design/frostamp_seq.spice typed out from the routed
+       netlist
+   * - R11
+     - A model driven by pd alone misses a sequencer slip that leaves pre high into the
+       conversion. pre then ties the first stage's nodes, the op-amp's gain falls to that of the
+       precharge, and the output lands about 16 mV low, inside the wake bench's 20 mV window,
+       while the model still wakes on time.
+     - serious
+     - The model has three states (off, precharge with the gain A_pre from a block run, and
+       running from t_bias after pre falls). The sequencer's testbench checks that pre falls
+       before ready rises, and the wake bench gives no figure if it does not.
+     - seq_bench (row seq_bench), wake (row wake), model (row model_wake)
+   * - R12
+     - With pd, pre and ready alone in the d_cosim output vector, the phases made beside the
+       sequencer either never leave Icarus or reach the switch gates from an ideal bridge.
+     - minor
+     - The output vector holds pd, pre, ready, phi1e, phi1 and phi2, and each drives its node
+       through a bridge with set delays and the kit's buf_2 on vdda.
+     - wake (row wake)
+   * - R13
+     - A model that scales the whole amplification target, vcm included, by the finite-gain
+       factor puts its output about 1.3 mV low at ff_hot, outside the 0.8 mV band, so it never
+       settles by the wake criterion.
+     - minor
+     - Only the deviation from vcm carries the finite-gain error, and the model takes its final
+       value from its own normally clocked conversion.
+     - model (row model_wake)
    * - R14
      - A drawn cell loses its wire-load capacitors, among them the estimates of routes outside it
        (55 fF on out, 10 fF on vbn, 5 fF on vbp). Extraction sees only each cell's own wiring, so

@@ -85,6 +85,30 @@ def worst_factor(exponent, temps_c=TEMPS_C):
     return max(factors, key=lambda pair: (pair[0], pair[1]))
 
 
+# STEP 3, COMPENSATION
+def second_pole_ratio(pm_deg, rhp_zero_ratio=None):
+    """p2/GB for a phase margin with p1 dominant.
+
+    A right-half-plane zero at rhp_zero_ratio GB takes its own lag out of the margin. Without
+    one the zero is taken as moved to infinity.
+    """
+    if not 0.0 < pm_deg < 90.0:
+        raise ValueError(f"phase margin {pm_deg} deg is outside 0 to 90")
+    if rhp_zero_ratio is None:
+        return math.tan(math.radians(pm_deg))
+    if not rhp_zero_ratio > 0.0:
+        raise ValueError(f"zero ratio {rhp_zero_ratio} is not positive")
+    lag = math.degrees(math.atan(1.0 / rhp_zero_ratio))
+    if pm_deg + lag >= 90.0:
+        raise ValueError(f"a zero at {rhp_zero_ratio:g} GB leaves no room for {pm_deg} deg")
+    return 1.0 / math.tan(math.radians(90.0 - pm_deg - lag))
+
+
+def miller_cc(p2_over_gb, load, zero_ratio):
+    """Cc that puts p2 = gm6/CL at p2_over_gb GB when gm6 = zero_ratio gm1."""
+    return p2_over_gb * load / zero_ratio
+
+
 # STEP 5, SYSTEMATIC OFFSET
 def mirror_s6(s4, s5, s7):
     """S6 from S6/S4 = 2 S7/S5, which makes V(n1) equal V(ng)."""
@@ -111,8 +135,8 @@ def size(kn, kp, gmid, iref, a_mu, a_i, a_gmid, a_mu_p=None):
     out["gb_ref"], out["sr_ref"] = gb, sr
 
     # Cc from phase margin and load, gm1 = GB Cc, I5 = SR Cc
-    p2_over_gb = math.tan(math.radians(PM_SPEC)) * out["p2_factor"]
-    cc = p2_over_gb * CL_RESET / ZERO_RATIO
+    p2_over_gb = second_pole_ratio(PM_SPEC) * out["p2_factor"]
+    cc = miller_cc(p2_over_gb, CL_RESET, ZERO_RATIO)
     gm1 = 2 * math.pi * gb * cc
     if gm1 < GM1_MIN:
         gm1 = GM1_MIN

@@ -140,27 +140,58 @@ def test_settle_bench_gain_sign():
 
 
 # WAKE BENCH
-def wake_run(final, tau):
-    """Release at 1 us, reset until 1.71 us, wake conversion, reset, second conversion."""
-    time = np.linspace(0, 12e-6, 120001)
-    release = 1e-6
-    amplify = [(release + 710e-9, release + 4.71e-6), (release + 5.72e-6, release + 9.72e-6)]
+STARTUP, WAKES, STOP = 0.1e-6, (3e-6, 14e-6), 24e-6
+PRE_DELAY, READY_DELAY, PHASE_DELAY = 200e-9, 500e-9, 530e-9
+
+
+def wake_run(final, tau, pre_delay=PRE_DELAY, ready_delay=READY_DELAY, tau_second=None):
+    """Start-up wake, then two sleeps, each ended by a wake with two conversions."""
+    taus = [tau, tau, tau if tau_second is None else tau_second, tau_second or tau]
+    time = np.linspace(0, STOP, 240001)
+    awake = [(STARTUP, 2e-6), (WAKES[0], 13e-6), (WAKES[1], STOP + 1e-9)]
+    amplify = [(release + PHASE_DELAY + offset, release + PHASE_DELAY + offset + 4e-6)
+               for release in WAKES for offset in (0, 5e-6)]
     out = np.full_like(time, 0.9)
-    for start, stop in amplify:
+    for (start, stop), time_constant in zip(amplify, taus):
         span = (time >= start) & (time < stop)
-        out[span] = final + (0.9 - final) * np.exp(-(time[span] - start) / tau)
-    return {"time": time, "v(out)": out, "v(pd)": pulse(time, [(0, release)]), "v(phi2)": pulse(time, amplify)}
+        out[span] = final + (0.9 - final) * np.exp(-(time[span] - start) / time_constant)
+    return {"time": time, "v(out)": out,
+            "v(pd)": 1.8 - pulse(time, awake),
+            "v(pre)": 1.8 - pulse(time, [(start + pre_delay, stop) for start, stop in awake]),
+            "v(ready)": pulse(time, [(start + ready_delay, stop) for start, stop in awake]),
+            "v(phi2)": pulse(time, amplify)}
 
 
 def test_wake_time_from_release():
-    measured, final = wake_post.wake_time(wake_run(1.3, TAU))
-    assert final == pytest.approx(1.3, abs=1e-6)
-    assert measured == pytest.approx(710e-9 + TAU * math.log(0.4 / BAND), rel=1e-2)
+    figures = wake_post.measure(wake_run(1.3, TAU))
+    for drift in wake_post.DRIFTS:
+        assert figures[f"final_{drift}_v"] == pytest.approx(1.3, abs=1e-6)
+        assert figures[f"wake_{drift}_ns"] == pytest.approx(530 + 50 * math.log(0.4 / BAND), rel=1e-2)
+    assert figures["ready_ns"] == pytest.approx(500, abs=0.5)
+    assert figures["pre_low_ns"] == pytest.approx(200, abs=0.5)
+
+
+@pytest.mark.parametrize("tau_first,tau_second", [(40e-9, 80e-9), (80e-9, 40e-9)])
+def test_wake_reports_the_slower_wake(tau_first, tau_second):
+    figures = wake_post.measure(wake_run(1.3, tau_first, tau_second=tau_second))
+    assert figures["wake_ns"] == pytest.approx(530 + 80 * math.log(0.4 / BAND), rel=1e-2)
 
 
 def test_wake_gives_no_figure_off_target():
     with pytest.raises(measure.MeasureError):
-        wake_post.wake_time(wake_run(1.25, TAU))
+        wake_post.measure(wake_run(1.25, TAU))
+
+
+def test_wake_gives_no_figure_when_pre_falls_after_ready():
+    with pytest.raises(measure.MeasureError):
+        wake_post.measure(wake_run(1.3, TAU, pre_delay=600e-9))
+
+
+def test_wake_needs_both_sleeps():
+    run = wake_run(1.3, TAU)
+    keep = run["time"] < 12e-6
+    with pytest.raises(measure.MeasureError):
+        wake_post.measure({name: column[keep] for name, column in run.items()})
 
 
 # OPERATING POINT

@@ -56,8 +56,20 @@ frostamp_bias, frostamp_opamp and frostamp_wake, and pd reaches every block. The
 | pre | input | precharge, high; acts only while pd is low |
 
 The phases are non-overlapping by at least 5 ns. In power-down phi1 and phi1e are held high and phi2
-low. A wake releases pd, releases pre 200 ns later, and starts the conversion (phi1e falls, then
-phi1, then phi2 rises) 700 ns after pd falls.
+low. The wake sequencer `frostamp_seq` (`rtl/`) orders a wake from the readout's 50 MHz clock: it
+releases pd, releases pre 100 ns later, and raises ready 460 ns after pd falls, and the readout
+starts the conversion (phi1e falls, then phi1, then phi2 rises) on ready.
+
+| Port of frostamp_seq | Direction | Meaning |
+|---|---|---|
+| clk | input | 50 MHz; may stop while the stage sleeps, but must run from wake's rise until ready and for four cycles after wake falls |
+| rst_n | input | asynchronous reset, low; pd = 1, pre = 1, ready = 0 |
+| wake | input | high to wake, low to sleep; asynchronous, taken through two flip-flops |
+| pd, pre | output | to frostamp, registered |
+| ready | output | the phases may start, registered |
+
+A falling wake clears ready on the next edge and sets pd and pre one edge later, also when it falls
+during the count. PRE_CYCLES (5) and READY_CYCLES (23) are parameters.
 
 | Cell | Ports |
 |---|---|
