@@ -7,12 +7,12 @@ CORNER ?= tt
 DRAWN := frostamp_opamp frostamp_bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check test signoff sim crossings mismatch sizing sizing-data layout layout-png flow seq-spice current-rate clean FORCE
+.PHONY: all check test signoff sim crossings mismatch sizing sizing-data layout layout-png flow seq-netlist seq-spice current-rate plots clean FORCE
 
 all: check
 
-# unit tests, layouts, then every sign-off configuration
-check: test layout signoff
+# unit tests, layouts, the sequencer's netlist, then every sign-off configuration
+check: test layout seq-netlist signoff
 
 test:
 	$(PYTHON) -m pytest -q tests sizing
@@ -58,16 +58,26 @@ flow:
 	mkdir -p build/flow
 	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow finish
 
-# its cells as the kit's transistor netlists, for the idd testbench
-seq-spice: flow
-	$(PYTHON) flow/seq_spice.py build/flow/results/sky130hd/frostamp_seq/base design/frostamp_seq.spice
+# its cells as the kit's transistor netlists, for the idd testbench; signoff compares the build
+# with the committed copy, which seq-spice renews
+seq-netlist: flow
+	mkdir -p build/seq
+	$(PYTHON) flow/seq_spice.py build/flow/results/sky130hd/frostamp_seq/base build/seq/frostamp_seq.spice
+
+seq-spice: seq-netlist
+	cp build/seq/frostamp_seq.spice design/frostamp_seq.spice
+
+# outside CI: the datasheet's waveforms from the last sign-off run; name the run with RUN="..."
+RUN ?= make signoff at commit $(shell git rev-parse --short HEAD)
+plots:
+	$(PYTHON) doc/plots.py build/signoff/frostamp/spec "$(RUN)"
 
 # outside CI: supply current against sample rate from the model, with the model and idd benches'
 # tt runs of the last sign-off run
 MODEL_RUN ?= build/signoff/frostamp/spec/model/tt
 IDD_RUN ?= build/signoff/frostamp/spec/idd/tt
 current-rate:
-	$(PYTHON) doc/current_rate.py $(MODEL_RUN) $(IDD_RUN) doc/current_rate.png
+	$(PYTHON) doc/current_rate.py $(MODEL_RUN) $(IDD_RUN) doc/current_rate.png "$(RUN)"
 
 clean:
 	rm -rf build

@@ -21,9 +21,11 @@ SOURCES = [os.path.join(ROOT, path) for path in
 TOP = "frostamp_model_tb"
 STIMULUS = "model_stimulus.txt"
 
-# Op-amp output from 0.9 V at the open-loop operating point. In precharge the gain is only about
-# 20, so the output sits tens of millivolts off, as it does in the stage.
-OPERATING_BAND = {"run": 50e-3, "pre": 0.2}
+# Op-amp output from 0.9 V at the open-loop operating point. In precharge the gain is only 6 to 25
+# and pre pulls n1 towards its replica, so the output sits up to about 0.25 V off (sf, -40 C), as
+# it does in the stage's reset phase while pre is high. There the band only rejects a loop that
+# has run towards a rail.
+OPERATING_BAND = {"run": 50e-3, "pre": 0.4}
 INPUT_AT_HZ = 1e6        # frequency of the capacitance readings
 EDGE_GUARD = 10e-9       # final values end this far ahead of the next input edge
 SEQUENCE_MATCH = 5e-9    # the model's and the transistors' logic edges, bridges and buffers apart

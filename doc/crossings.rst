@@ -101,3 +101,28 @@ pm_reset  deg   73.86   73.86 to 83.31    >= 45
 gm_amp    dB    23.19   23.19 to 28.05    >= 10
 gm_reset  dB    12.97   12.97 to 17.74    >= 10
 ========  ====  ======  ================  =======
+
+Wake with the sequencer
+-----------------------
+
+The wake testbench was rerun once the sequencer drove it through d_cosim (ready 460 ns after pd
+falls), at the crossings and with 30 mismatch samples at ss_cold, together with the model
+testbench at the crossings. These are ``signoff sim`` runs at commit e9ca754 with the extracted
+op-amp and reference, outside CI. The model testbench at sf_cold is from a second run after the
+fix recorded in ``doc/failures.rst`` (the precharge operating point).
+
+==============  =============  ===============
+Crossing        wake (ns)      model wake error
+==============  =============  ===============
+sf_cold         843.0          3.54 %
+fs_cold         860.9          1.27 %
+ff_cold         810.9          2.67 %
+ff_hot_low      833.0          2.98 %
+ss_hot_high     803.4          2.82 %
+ff_hot_rc_high  929.6          1.53 %
+ss_cold_rc_low  754.3          0.23 %
+==============  =============  ===============
+
+At ss_cold the 30 mismatch samples woke in 870.6 to 1164.6 ns (limit 2000 ns), 7 of them over the
+aim of 1 us. In the slowest the drift to vssa cost 102 ns more than the drift to vdda, against at
+most 53 ns in the others, so the reset phase was not quite settled when phi1e opened.

@@ -169,7 +169,195 @@ and reference, with ready at 440 ns, outside CI). Ready at 460 ns opens phi1e at
 after the slowest of these. A precharge of 200 ns, as first planned, delayed the return of the
 output by about 80 ns, and one of 60 ns left the reset short of its value by the time it opened.
 
-ELECTRICAL_CHARACTERISTICS
+With ready at 460 ns, 30 mismatch samples at ss_cold woke in 870.6 to 1164.6 ns, and 7 of them
+took longer than 1 us. In the slowest the drift to vssa cost 102 ns more than the drift to vdda,
+against at most 53 ns in the others, so the margin of ready is used up there. The crossings of the
+specification's ranges (sf and fs at 1.62 V and -40 C, ff at 1.98 V and -40 C, ff at 1.62 V and
+85 C, ss at 1.98 V and 85 C, and the resistors and capacitors against the transistors at ff_hot
+and ss_cold) woke in 754.3 to 929.6 ns.
+Both runs are ``signoff sim`` at commit e9ca754, outside CI.
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
+resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high) and ff_hot (ff, 1.98 V, 85 C, low), and
+typ is tt. A figure given at fewer corners names them. Every figure comes from ``make signoff`` at
+commit e9ca754 unless the source says otherwise.
+
+Sources:
+
+- extracted: the op-amp and the reference from their drawn layouts, extracted with wiring
+  capacitance only, beside the schematics of the wake network and the switched-capacitor network
+  with their estimated wire loads, and the estimates of the routes between the cells (55 fF on out,
+  10 fF on vbn, 5 fF on vbp).
+- schematic: transistor netlists without a layout (the sequencer's routed cells).
+- model: the real-number model with parameters from the model testbench's block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 8 8 8 7 15
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Settling to 0.8 mV of the final value (limit 1000)
+     - 0.8 V output step, from phi2's rise
+     - 236.9
+     - 325.2
+     - 469.7
+     - ns
+     - extracted
+   * - Wake, pd's fall to within 0.8 mV of the final 1.3 V (limit 2000)
+     - vin 1.0 V, out at a rail during the sleep, worse of vssa and vdda
+     - 719.0
+     - 810.4
+     - 981.4
+     - ns
+     - extracted, sequencer in d_cosim
+   * - Ready after pd's fall
+     - 50 MHz
+     - 459.9
+     - 459.9
+     - 459.9
+     - ns
+     - sequencer in d_cosim
+   * - Closed-loop gain
+     - 0.8 V and 1.0 V inputs
+     - 3.995
+     - 3.995
+     - 4.002
+     -
+     - extracted
+   * - Systematic input offset
+     - no mismatch
+     - 0.034
+     - 0.041
+     - 0.063
+     - mV
+     - extracted
+   * - Input offset sigma
+     - 30 fixed-seed mismatch samples, tt
+     -
+     - 1.144
+     -
+     - mV
+     - extracted
+   * - Output noise, integrated 1 kHz to 1 GHz
+     - amplification phase, .noise estimate, no sampled kT/C
+     - 228.0
+     - 276.5
+     - 319.1
+     - uV rms
+     - extracted
+   * - Phase margin, amplification phase (limit 55)
+     -
+     - 87.13
+     - 87.87
+     - 91.17
+     - deg
+     - extracted
+   * - Phase margin, reset phase (limit 45)
+     -
+     - 70.20
+     - 72.66
+     - 77.09
+     - deg
+     - extracted
+   * - Gain margin, amplification phase
+     -
+     - 24.26
+     - 24.95
+     - 26.02
+     - dB
+     - extracted
+   * - Gain margin, reset phase
+     -
+     - 15.15
+     - 16.21
+     - 17.21
+     - dB
+     - extracted
+   * - Loop crossover, amplification phase
+     -
+     - 2.17
+     - 2.88
+     - 3.80
+     - MHz
+     - extracted
+   * - Loop crossover, reset phase
+     -
+     - 9.63
+     - 14.83
+     - 19.63
+     - MHz
+     - extracted
+   * - Supply current, amplifying (limit 400 at tt)
+     - averaged over a clock cycle; tt and ff_hot
+     -
+     - 233.0
+     - 321.6
+     - uA
+     - extracted
+   * - Supply current, power-down (limit 300 at ff_hot)
+     - pd and pre high, sequencer asleep with its clock stopped; tt and ff_hot
+     -
+     - 1.50
+     - 9.04
+     - nA
+     - extracted
+   * - Reference current after a slow supply ramp and a power-down release
+     -
+     - 6.99
+     - 10.02
+     - 13.94
+     - uA
+     - extracted
+   * - Reference restart from power-down
+     -
+     - 8.5
+     - 11.3
+     - 20.7
+     - ns
+     - extracted
+   * - Op-amp open-loop DC gain
+     - into 2 pF; tt, ss_cold, ff_hot
+     - 80.66
+     - 83.62
+     - 83.87
+     - dB
+     - extracted op-amp alone
+   * - Sequencer current, clock running, asleep
+     - 50 MHz
+     - 11.5
+     - 13.6
+     - 17.0
+     - uA
+     - schematic (run B)
+   * - Sequencer current, clock running, counting
+     - 50 MHz
+     - 15.3
+     - 18.2
+     - 22.7
+     - uA
+     - schematic (run B)
+   * - Model wake error against the transistors (limit 10)
+     - worse of the two drifts
+     - 1.75
+     - 2.87
+     - 3.99
+     - %
+     - model and extracted
+
+The op-amp is 5550 um2 and the reference 1104 um2, both drawn, and the sequencer's 50 logic
+cells and 16 tap cells take 558 um2 of a 50 by 50 um block. Run B is ``signoff sim signoff/frostamp.toml seq_idd --corner tt,ss_cold,ss_hot,ff_hot`` at commit
+e9ca754, the testbench ``bench/seq_idd.sp`` (no row holds it). The sequencer's cells on vdda
+leak about 7.5 nA at ff_hot: the power-down current there was 1.94 nA without them (the second
+release's ``make signoff`` at commit 781d892).
 
 Sequencer
 ---------
@@ -178,7 +366,35 @@ frostamp_seq is synthesised and routed on sky130_fd_sc_hd by the stock OpenROAD 
 (``make flow``, ``flow/``), and typed out as the kit's transistor netlists in
 ``design/frostamp_seq.spice`` by ``flow/seq_spice.py`` for the supply-current testbenches.
 
-SEQUENCER_FIGURES
+The flow runs with CORNERS = slow fast (``sky130_fd_sc_hd__ss_100C_1v60`` and
+``sky130_fd_sc_hd__ff_n40C_1v95``) and a 5% derate, and OpenSTA then times the routed design with
+one corner's Liberty at a time and the flow's extracted parasitics. wake and rst_n are
+asynchronous. They are held to a 5 ns delay bound with no hold or removal check, which is what
+sets the setup slack below, and pd, pre and ready are given 10 ns of output delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ns)
+     - 4.500
+     - 4.858
+   * - Worst hold slack (ns)
+     - 0.628
+     - 0.157
+   * - Routing violations
+     - 0
+     -
+
+The self-checking testbench (``bench/seq_tb.sv``) drives reset, wake, sleep, a wake that falls
+before pre falls and one that falls between pre and ready, wake again one cycle after sleep, wake
+pulses shorter than a cycle that straddle an edge or fall between edges, reset while awake, and a
+clock stopped while asleep. It checks the order and cycle counts of pd, pre and ready, that pre
+falls before ready rises, and the outputs after reset, once with the sequencer's own counts and
+once with PRE_CYCLES = 3 and READY_CYCLES = 7. Both runs give no failure and no unknown output.
 
 Model
 -----
@@ -193,12 +409,103 @@ e_reset frozen on sum when phi1e falls::
 
     out = vcm + [vos + (Cs/Cf) (vin - vcm) - (Cs/Cf) e_reset] / (1 + 1/(A beta))
 
-MODEL_FIGURES
+The model testbench (``bench/model_bench.py``) takes every parameter from block runs at the
+corner, never from a wake run: the bias and wake network after pd falls (t_bias, the time after
+pre's fall for vbn and vbp to stay within 1% of their final values), the op-amp's open-loop
+A0 and GB from an .ac run (GB as A0 times the -3 dB frequency), its gain A_pre with pre high, its
+slew rate (the slower edge of a unity-gain step) and offset, and the capacitor ratio from the
+netlist. It then runs the model in Icarus through the wake testbench's own sequence, and the
+transistor wake from the wake testbench's own deck, and compares the two wake times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gb_hz (MHz)
+     - 15.84
+     - 11.82
+     - 11.82
+     - 21.17
+   * - slew_v_per_s (V/us)
+     - 7.92
+     - 4.65
+     - 6.87
+     - 12.08
+   * - a0
+     - 15165
+     - 11219
+     - 11259
+     - 15780
+   * - a_pre
+     - 15.5
+     - 6.1
+     - 18.6
+     - 23.5
+   * - vos_v (mV)
+     - -0.041
+     - -0.063
+     - -0.053
+     - -0.034
+   * - t_bias_ns
+     - 6.8
+     - 6.4
+     - 9.5
+     - 7.4
+   * - cs_pf, cf_pf
+     - 4.00, 1.00
+     - 4.49, 1.12
+     - 4.49, 1.12
+     - 3.53, 0.88
+   * - Model wake (ns)
+     - 830.6
+     - 944.3
+     - 942.9
+     - 747.2
+   * - Transistor wake (ns)
+     - 810.4
+     - 981.4
+     - 945.8
+     - 719.0
+   * - wake_error_pct
+     - 2.87
+     - 3.77
+     - 1.75
+     - 3.98
+
+The model uses one GB and slew rate in the precharge and running states. With pre high the
+op-amp's GB is much lower (3.3 MHz at tt), so the model's output already moves during the
+precharge, where the transistors' barely does, and then takes less time to return from a rail.
+A_pre is 6 to 24, well below the 130 first estimated, because the precharge ties the first stage's
+nodes hard.
 
 Plots
 -----
 
-PLOTS
+Each plot comes from ``make signoff`` at commit e9ca754 (``make plots`` and ``make current-rate``).
+
+.. image:: wake.png
+
+.. image:: settle.png
+
+.. image:: loop_gain.png
+
+.. image:: noise_density.png
+
+The average supply current in duty-cycled use comes from the model at tt, sampling each wake
+2000 ns after pd falls (the wake limit), with the active and power-down currents of the idd
+testbench at tt. It does not count the precharge current above the active current, nor the
+sequencer with its clock running (about 18 uA while awake at tt, run B).
+
+.. image:: current_rate.png
+
+.. image:: frostamp_opamp.png
+
+.. image:: frostamp_bias.png
 
 Changes from the original design
 --------------------------------

@@ -74,10 +74,11 @@ A second set of cases came from a later reading of the plan and is entered under
        voltages. After a long sleep they leak to a rail, and the op-amp must first slew about 0.9 V,
        which can push the reset past the opening of phi1e.
      - major
-     - The wake bench runs twice, with out and sum pulled to vssa in one run and to vdda in the other
-       during power-down and released before pd falls, and reports the worse wake time. In the wake
-       bench at tt and ss_cold the drifted output is back at vcm about 400 ns after the release, and
-       drift to either rail moved wake_ns by under 1 ns against a run without it.
+     - The wake bench sleeps twice, with out pulled to vssa in the first sleep and to vdda in the
+       second and released before pd falls, and reports the worse wake time. The sequencer's
+       ready is placed from this case. At ss_cold sum is back within 0.1 mV of its reset value
+       about 400 ns after pd falls, and the wake reads 981.4 ns after the drift to vssa against
+       957.0 ns after the drift to vdda (``make signoff`` at commit e9ca754).
      - wake (row wake)
    * - R10
      - The sequencer runs on vdda from a 50 MHz clock. Its flip-flops' clock pins alone would draw
@@ -89,7 +90,8 @@ A second set of cases came from a later reading of the plan and is entered under
        kit's transistor netlists on vdda, asleep with the clock stopped. The current with the
        clock left running is a datasheet figure.
      - idd (row idd_pd at ff_hot), with design/frostamp_seq.spice typed out from the routed
-       netlist
+       netlist: 9.04 nA against 1.94 nA without the sequencer (``make signoff`` at commits
+       e9ca754 and 781d892)
    * - R11
      - A model driven by pd alone misses a sequencer slip that leaves pre high into the
        conversion. pre then ties the first stage's nodes, the op-amp's gain falls to that of the

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
+Each entry is a failure met while the stage was built, with its cause and the fix that went in.
 Figures come from scratch ngspice decks on the block, unless the entry names a testbench run through
 signoff sim.
 
@@ -133,3 +133,19 @@ Gain read high at ss_cold
 Noise analysis aborted
    The noise testbench named a source without an AC value as its input, and ngspice aborted the
    analysis. The common-mode source now has an AC value.
+
+Sequencer and model
+-------------------
+
+Model testbench gave no figure at sf_cold
+   The model testbench held the op-amp's open-loop operating point in precharge within 0.2 V of
+   0.9 V. At sf, 1.62 V, -40 C the precharge leaves the unity loop with almost no gain, and the
+   output sat at 0.656 V, so the crossings run gave no model figure there. The stage's reset phase
+   sits at the same point while pre is high, so the band in precharge is now 0.4 V, enough to
+   reject only a loop that has run towards a rail. The rerun gave a wake error of 3.54%.
+
+Wake aim missed with mismatch at ss_cold
+   Ready was first placed at 440 ns, which opens phi1e 24 ns after the slowest reset settling seen
+   in 12 mismatch samples at ss_cold (426 ns), and one sample woke in 1102 ns. Ready moved to 460 ns. With 30 samples the
+   wake still reads up to 1164.6 ns, over the aim of 1 us but far inside the 2 us row, and a later
+   ready would cost the aim at the nominal corners.

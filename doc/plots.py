@@ -50,13 +50,13 @@ def settle(results, run, path):
     for corner in CORNERS:
         data = read_wrdata(os.path.join(results, "settle", corner, "settle.txt"), ["v(out)", "v(phi2)"])
         time = data["time"]
-        # the second amplification phase holds the 0.5 V to 1.3 V step
+        # the second amplification phase, whose output follows one of 0.5 V
         start = edges(time, data["v(phi2)"], rising=True)[1]
         window = (time >= start - 0.2e-6) & (time <= start + 1.2e-6)
         axis.plot((time[window] - start) * 1e9, data["v(out)"][window], label=corner)
     axis.set_xlabel("time from phi2 rising (ns)")
     axis.set_ylabel("out (V)")
-    axis.set_title("Settling of the 0.5 V to 1.3 V step")
+    axis.set_title("Amplification phase of the 1.3 V conversion, after a 0.5 V one")
     axis.legend(fontsize=8)
     finish(figure, run, path)
 
@@ -65,15 +65,15 @@ def loop(results, run, path):
     probes = ["v(xa)", "v(out)", "i(vmeas)", "i(vinj)"]
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for loop_name, style in (("amp", "-"), ("reset", "--")):
-        for corner in ("tt", "ss_cold", "ff_hot"):
+        for corner, color in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C3")):
             folder = os.path.join(results, "loop", corner)
             voltage_run = read_complex(os.path.join(folder, f"loop_{loop_name}_v.txt"), probes)
             current_run = read_complex(os.path.join(folder, f"loop_{loop_name}_i.txt"), probes)
             frequency = voltage_run["frequency"]
             gain = loop_gain(voltage_run, current_run)
             label = f"{loop_name}, {corner}"
-            magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style, label=label)
-            phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), style, label=label)
+            magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style, color=color, label=label)
+            phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), style, color=color, label=label)
     magnitude.axhline(0, color="0.6", linewidth=0.6)
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.set_title("Loop gain, amplification (solid) and reset (dashed) phases")

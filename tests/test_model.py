@@ -162,7 +162,7 @@ def test_open_loop_figures(tmp_path):
 
 def test_open_loop_figures_fail_off_the_operating_point(tmp_path):
     test_open_loop_figures(tmp_path)
-    write_columns(tmp_path / "opamp_pre_op.txt", ["vdda", "v(inp)", "v(out)"], [[1.8], [0.9], [1.2]])
+    write_columns(tmp_path / "opamp_pre_op.txt", ["vdda", "v(inp)", "v(out)"], [[1.8], [0.9], [1.35]])
     with pytest.raises(measure.MeasureError):
         model_bench.open_loop_figures(str(tmp_path))
 
