@@ -6,11 +6,7 @@ import re
 import sys
 import tomllib
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
@@ -83,6 +79,12 @@ def target(parameters):
 
 # PLOT
 def plot(path, title, rates, currents, active_ua, lines):
+    # matplotlib is needed for the plot alone, which CI does not draw
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
     axis.loglog(rates, currents, "o-", markersize=4)
     axis.axhline(active_ua, color="0.5", linestyle="--", linewidth=0.8)
