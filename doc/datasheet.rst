@@ -23,15 +23,21 @@ Block diagram
 
 ::
 
-              +--------------+  pd, pre  +----------------------------------------------+
-   clk ------>|              |---------->| frostamp                                     |
-   rst_n ---->| frostamp_seq |           |  frostamp_bias --vbn, vbp--> frostamp_opamp  |
-   wake ----->|              |--ready--> |  frostamp_wake --vbn, vbp, n1, ng--^     |   |
-              +--------------+    |      |  frostamp_sc (Cs, Cf, switches) <----sum, out|--> out
-                                  v      |                                              |
-                          readout phases |<-- vin, vcm                                  |
-                          phi1e, phi1, --+--> phi1e, phi1, phi2                         |
-                          phi2           +----------------------------------------------+
+                 +--------------+                 pd, pre
+   clk --------->|              |---------------------------------------+
+   rst_n ------->| frostamp_seq |                                       |
+   wake -------->|              |--- ready ---> readout                 |
+                 +--------------+                  |                    |
+                                      phi1e, phi1, phi2                 |
+                                                   |                    |
+                 +---------------------------------v--------------------v---+
+   vin --------->| frostamp_sc: Cs, Cf, transmission-gate switches         |
+   vcm --------->|      | sum                       ^ out                    |---> out
+                 |      v                           |                        |
+                 |  frostamp_opamp <---- vbn ---- frostamp_bias              |
+                 |      ^ n1, ng                    | vbn, vbp               |
+                 |      +------------ frostamp_wake <+                       |
+                 +-----------------------------------------------------------+
 
 The sequencer runs on vdda from the readout's clock. pd cuts every branch current of the four
 analog blocks. While pre is high and pd low, the wake network precharges the bias lines and the
@@ -164,10 +170,12 @@ wake's rise until ready, and for four cycles after wake falls.
 We placed ready from wake testbench runs at ss_cold, in which the output had drifted to vssa during
 the sleep and must first return to vcm in the reset phase. With pre held for 100 ns, sum settled
 within 0.1 mV of its reset value 400 ns after pd's fall at ss_cold and 406 ns at ss_hot, and
-within 356 to 426 ns in 12 fixed-seed mismatch samples at ss_cold (runs on the extracted op-amp
-and reference, with ready at 440 ns, outside CI). Ready at 460 ns opens phi1e at 470 ns, 44 ns
-after the slowest of these. A precharge of 200 ns, as first planned, delayed the return of the
-output by about 80 ns, and one of 60 ns left the reset short of its value by the time it opened.
+within 356 to 426 ns in 12 fixed-seed mismatch samples at ss_cold. Ready at 460 ns opens phi1e
+at 470 ns, 44 ns after the slowest of these. A precharge of 200 ns, as first planned, delayed the
+return by about 80 ns (sum within 0.1 mV 480 ns after pd's fall at ss_cold), and one of 60 or
+80 ns gained no more than 10 ns. These were ``signoff sim`` runs of the wake testbench on scratch
+copies of the tree with the counts changed and sum saved, on the extracted op-amp and reference,
+outside CI; the mismatch samples had ready at 440 ns.
 
 With ready at 460 ns, 30 mismatch samples at ss_cold woke in 870.6 to 1164.6 ns, and 7 of them
 took longer than 1 us. In the slowest the drift to vssa cost 102 ns more than the drift to vdda,
