@@ -206,17 +206,14 @@ def wake_times(path):
     """Release, pre's and ready's delays and wake-up time of each measured wake, as the wake
     testbench takes them."""
     run_ = read_wrdata(path, wake_post.COLUMNS)
-    times = {}
-    for drift, (release, end) in zip(wake_post.DRIFTS, wake_post.wakes(run_)):
-        wake, _ = wake_post.wake_time(run_, release, end)
-        ready, pre = wake_post.ready_time(run_, release, end)
-        conversion_ends = edges(run_["time"], run_["v(phi2)"], rising=False)
-        window = conversion_ends[conversion_ends > release][0] - wake_post.PHASE_END_GUARD - release
-        if wake >= window:
+    events = wake_post.wake_events(run_)
+    conversion_ends = edges(run_["time"], run_["v(phi2)"], rising=False)
+    for drift, event in events.items():
+        window = conversion_ends[conversion_ends > event["release"]][0] - wake_post.PHASE_END_GUARD - event["release"]
+        if event["wake"] >= window:
             raise MeasureError(f"{os.path.basename(path)}: the {drift} wake never settles in its conversion, "
                                "so there is no wake-up time to compare")
-        times[drift] = {"release": release, "pre": pre, "ready": ready, "wake": wake}
-    return times
+    return events
 
 
 def compare(model, transistors):

@@ -3,8 +3,6 @@
 import os
 import sys
 
-import numpy as np
-
 from measure import MeasureError, edges, final_value, read_wrdata, settle_time, worst
 
 TARGET = 1.3         # V, the output that the wake conversion must reach
@@ -60,15 +58,23 @@ def ready_time(run, release, end):
     return ready - release, pre - release
 
 
-def measure(run):
-    figures = {}
+def wake_events(run):
+    """Release, wake-up time, final value and pre's and ready's delays of each measured wake, by drift."""
+    events = {}
     for drift, (release, end) in zip(DRIFTS, wakes(run)):
         wake, final = wake_time(run, release, end)
         ready, pre = ready_time(run, release, end)
-        figures[f"wake_{drift}_ns"] = wake * 1e9
-        figures[f"final_{drift}_v"] = final
-        figures[f"ready_{drift}_ns"] = ready * 1e9
-        figures[f"pre_{drift}_ns"] = pre * 1e9
+        events[drift] = {"release": release, "wake": wake, "final": final, "ready": ready, "pre": pre}
+    return events
+
+
+def measure(run):
+    figures = {}
+    for drift, event in wake_events(run).items():
+        figures[f"wake_{drift}_ns"] = event["wake"] * 1e9
+        figures[f"final_{drift}_v"] = event["final"]
+        figures[f"ready_{drift}_ns"] = event["ready"] * 1e9
+        figures[f"pre_{drift}_ns"] = event["pre"] * 1e9
     figures["wake_ns"] = worst([figures[f"wake_{d}_ns"] for d in DRIFTS], key=lambda value: value)
     figures["ready_ns"] = worst([figures[f"ready_{d}_ns"] for d in DRIFTS], key=lambda value: value)
     return figures
