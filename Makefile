@@ -27,7 +27,7 @@ sim:
 # each script runs in a clean folder, since Magic reads any stale .mag it finds there
 layout: $(DRAWN:%=build/gds/%.gds)
 
-$(DRAWN:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl FORCE
+build/gds/%.gds: layout/%.tcl FORCE
 	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \

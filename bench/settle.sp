@@ -35,11 +35,11 @@ xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 .control
 set num_threads=1
-save v(out) v(vin) v(phi1e) v(phi2)
+save v(out) v(vin) v(vcm) v(phi1e) v(phi2)
 * three conversions and 60 ns past the last
 tran 0.2n 17.06u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(out) v(vin) v(phi1e) v(phi2)
+wrdata settle.txt v(out) v(vin) v(vcm) v(phi1e) v(phi2)
 .endc
 .end

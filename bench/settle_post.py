@@ -31,9 +31,20 @@ def conversions(run):
             "start": start,
             "stop": stop,
             "vin": value_at(time, run["v(vin)"], sampled[-1] - SAMPLE_GUARD),
+            "vcm": final_value(time, run["v(vcm)"], stop),
             "final": final_value(time, run["v(out)"], stop),
         })
     return result
+
+
+def stage_offset(high, low):
+    """Input-referred offset of the whole stage, (out - vcm)/gain - (vin - vcm) at vin = vcm, from
+    the line through two conversions."""
+    step_in = high["vin"] - low["vin"]
+    if abs(step_in) < 1e-3:
+        raise MeasureError("the input step is too small to give an offset")
+    gain = (high["final"] - low["final"]) / step_in
+    return (low["final"] - low["vcm"]) / gain - (low["vin"] - low["vcm"])
 
 
 def measure(run):
@@ -46,6 +57,7 @@ def measure(run):
         if abs(step_in) < 1e-3:
             raise MeasureError("the input step is too small to give a gain")
         gains.append((phases[1]["final"] - later["final"]) / step_in)
+    vos = stage_offset(phases[1], phases[2])
     return {
         "settle_ns": worst(settles, key=lambda value: value) * 1e9,
         "gain": worst(gains, key=lambda value: abs(value - NOMINAL_GAIN)),
@@ -55,13 +67,15 @@ def measure(run):
         "gain_fall": gains[1],
         "out_low_v": phases[0]["final"],
         "out_high_v": phases[1]["final"],
+        "vos_stage_mv": vos * 1e3,
+        "vos_stage_abs_mv": abs(vos) * 1e3,
     }
 
 
 def main():
     try:
         run = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "settle.txt"),
-                          ["v(out)", "v(vin)", "v(phi1e)", "v(phi2)"])
+                          ["v(out)", "v(vin)", "v(vcm)", "v(phi1e)", "v(phi2)"])
         figures = measure(run)
     except (MeasureError, KeyError) as error:
         print(f"settle: no figure: {error}", file=sys.stderr)

@@ -30,21 +30,24 @@ module frostamp_wake_logic #(
     // PHASES
     // The phases move only on clock edges, so that every edge leaves Icarus on an input event
     // of d_cosim; edges from Verilog delays alone can reach ngspice late. Successive phase edges
-    // are half a cycle (10 ns) apart, and a falling ready returns the phases to reset in order.
+    // are half a cycle (10 ns) apart. At sleep entry phi2 falls with ready, and phi1 and phi1e
+    // rise together half a cycle later, so the phases are in their sleep state 10 ns before pd
+    // rises.
     always @(posedge clk or negedge clk or negedge rst_n)
         if (!rst_n) begin
             phi1e <= 1'b1;
             phi1  <= 1'b1;
             phi2  <= 1'b0;
             half  <= 0;
-        end else if (!ready) begin
+        end else if (!ready || (clk && !seq.wake_sync)) begin
+            // on a rising edge that clears ready, pd follows one cycle later
             half <= 0;
             if (phi2)
                 phi2 <= 1'b0;
-            else if (!phi1)
-                phi1 <= 1'b1;
-            else
+            else begin
+                phi1  <= 1'b1;
                 phi1e <= 1'b1;
+            end
         end else begin
             half <= (half == PERIOD_HALVES - 1) ? 0 : half + 1;
             if (half == 0)

@@ -105,19 +105,22 @@ def test_missing_file_fails(tmp_path):
 
 
 # SETTLE BENCH
-def settle_run(gain_rise, gain_fall, tau_rise, tau_fall):
-    """Three conversions: 0.8 V to 0.5 V, 1.0 V to 1.3 V, 0.8 V to 0.5 V."""
+def settle_run(gain_rise, gain_fall, tau_rise, tau_fall, offset=0.0, levels=None):
+    """Three conversions: 0.8 V to 0.5 V, 1.0 V to 1.3 V, 0.8 V to 0.5 V, with the output moved
+    by the gain times an input-referred offset, or at the final levels given."""
     time = np.linspace(0, 16e-6, 160001)
     amplify = [(2e-6, 6e-6), (7e-6, 11e-6), (12e-6, 16e-6 - 1e-8)]
     sample = [(0, 1.99e-6), (6.01e-6, 6.99e-6), (11.01e-6, 11.99e-6)]
     vin = np.where(time < 6.01e-6, 0.8, np.where(time < 11.01e-6, 1.0, 0.8))
-    low, high = 0.5, 0.5 + 0.2 * gain_rise
+    low, high = 0.5 + 4.0 * offset, 0.5 + 4.0 * offset + 0.2 * gain_rise
     low_again = high - 0.2 * gain_fall
+    if levels:
+        low, high, low_again = levels
     out = np.full_like(time, 0.9)
     for (start, stop), level, tau in zip(amplify, (low, high, low_again), (TAU, tau_rise, tau_fall)):
         span = (time >= start) & (time < stop)
         out[span] = level + (0.9 - level) * np.exp(-(time[span] - start) / tau)
-    return {"time": time, "v(out)": out, "v(vin)": vin,
+    return {"time": time, "v(out)": out, "v(vin)": vin, "v(vcm)": np.full_like(time, 0.9),
             "v(phi1e)": pulse(time, sample), "v(phi2)": pulse(time, amplify)}
 
 
@@ -132,6 +135,27 @@ def test_settle_bench_reports_worse_step(tau_rise, tau_fall):
 def test_settle_bench_reports_worse_gain(gain_rise, gain_fall):
     figures = settle_post.measure(settle_run(gain_rise, gain_fall, TAU, TAU))
     assert figures["gain"] == pytest.approx(3.95, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -0.7e-3])
+def test_settle_bench_stage_offset(offset):
+    figures = settle_post.measure(settle_run(4.0, 4.0, TAU, TAU, offset))
+    assert figures["vos_stage_mv"] == pytest.approx(offset * 1e3, abs=2e-3)
+    assert figures["vos_stage_abs_mv"] == pytest.approx(abs(offset) * 1e3, abs=2e-3)
+
+
+def test_settle_bench_stage_offset_with_gain_error():
+    # 4 mV at the output on a gain of 3.9 is 1.026 mV at the input, not 1 mV
+    low, high = 0.9 - 3.9 * 0.1 + 4e-3, 0.9 + 3.9 * 0.1 + 4e-3
+    figures = settle_post.measure(settle_run(3.9, 3.9, TAU, TAU, levels=(low, high, low)))
+    assert figures["vos_stage_mv"] == pytest.approx(4.0 / 3.9, abs=2e-3)
+
+
+def test_settle_bench_needs_vcm():
+    run = settle_run(4.0, 4.0, TAU, TAU)
+    del run["v(vcm)"]
+    with pytest.raises(KeyError):
+        settle_post.measure(run)
 
 
 def test_settle_bench_gain_sign():
