@@ -26,9 +26,11 @@ xm7 out vb7 vssa vssa sky130_fd_pr__nfet_01v8 W=90 L=1 nf=18 ad=13.05 as=14.5 pd
 
 * M7 GATE FILTER
 * M7 copies vbn with a gain of 18 straight into out, which made the reference the largest
-* noise source at the output. A 10 kohm and about 1.6 pF low-pass (10 MHz, 16 ns) on its gate
-* takes off part of it. Hand. A longer time constant leaves vb7 short of vbn when phi1e opens
-* after a wake (5 mV at 700 ns with 100 kohm), and that error is frozen on Cs.
+* noise source at the output. A 10 kohm and MOS capacitor low-pass on its gate takes off part
+* of it. Hand. The capacitor is 0.99 pF at the tt operating point (vb7 = 0.70 V, .ac of the
+* device alone at 1 MHz), so the corner is 16 MHz (10 ns). A longer time constant leaves vb7
+* short of vbn when phi1e opens after a wake (5 mV at 700 ns with 100 kohm), and that error is
+* frozen on Cs.
 xrf vbn vb7 vssa sky130_fd_pr__res_high_po w=0.35 l=10
 xmcf vssa vb7 vssa vssa sky130_fd_pr__nfet_01v8 W=14 L=10 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 

@@ -217,16 +217,19 @@ rectangle metal1 6.6 21.92 7.135 23.95
 rectangle metal1 -2.62 8.13 2.62 8.66
 
 # MIRROR M3/M4
-# M3 (A, diode) and M4 (B) interdigitated as ABABAB in two-finger units, dummies at the ends
+# M3 (A, diode) and M4 (B) as ABBAABBAABBA in single fingers, so both centroids sit on the
+# middle column, with a dummy at each end. A and B meet on vdda columns, and each pair of
+# like fingers shares its drain. The end fingers' drains are ng, so each dummy has every
+# terminal but its body on ng.
 transistor xmirror pfet_01v8 0 43.42 7 1 14 bottom
-jumper xmirror {0 1 3 5 7 9 11 13 14}
-strap xmirror 41.92 -9.2 9.2 {2 6 10}
-strap xmirror 44.62 -9.2 9.2 {4 8 12}
+jumper xmirror [sequence 2 12 2]
+strap xmirror 41.92 -9.2 9.2 {0 1 5 9 13 14}
+strap xmirror 44.62 -9.2 9.2 {3 7 11}
 via via2 -8.3 41.92
 via via2 8.3 44.62
 gate_bar xmirror 1 12
-tie_dummy xmirror 0 1
-tie_dummy xmirror 13 13
+tie_dummy xmirror 0 0
+tie_dummy xmirror 13 14
 set x [finger xmirror 1]
 via via1 $x [pad xmirror]
 rectangle metal2 [expr {$x - 0.2}] [pad xmirror] [expr {$x + 0.2}] 41.92
