@@ -4,10 +4,21 @@ import subprocess
 import sys
 from pathlib import Path
 
-SOURCES = ["rtl/frostamp_seq.sv", "bench/seq_tb.sv"]
+import seq_flow
 
-# The sequencer's own counts, and a short set, so that no count is right only by its default
-PARAMETER_SETS = {"own": {}, "short": {"PRE_CYCLES": 3, "READY_CYCLES": 7}}
+RTL = "rtl/frostamp_seq.sv"
+TESTBENCH = "bench/seq_tb.sv"
+CELL_MODELS = ["{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
+               "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
+
+# The design's own counts; a short set given to the design, so that no check is right only by
+# the defaults; and the routed netlist under the kit's functional cell models, where unknowns
+# that the RTL's if/else hides reach the outputs.
+RUNS = {
+    "own": ["-g2012", RTL, TESTBENCH],
+    "short": ["-g2012", "-Pseq_tb.SET_COUNTS=1", "-Pseq_tb.PRE_CYCLES=3", "-Pseq_tb.READY_CYCLES=7", RTL, TESTBENCH],
+    "routed": ["-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", *CELL_MODELS, "{netlist}", TESTBENCH],
+}
 
 
 class BenchError(Exception):
@@ -39,13 +50,19 @@ def run(command, log):
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
+    results = seq_flow.build(work / "flow", ["RESULTS_DIR"])["RESULTS_DIR"]
+    netlist = Path(results) / "6_final.v"
+    if not netlist.is_file():
+        raise BenchError(f"the flow wrote no {netlist}")
+
     failures = unknown_outputs = 0
-    for name, parameters in PARAMETER_SETS.items():
+    for name, arguments in RUNS.items():
         program = work / f"seq_tb_{name}.vvp"
-        overrides = [f"-Pseq_tb.{key}={value}" for key, value in parameters.items()]
-        run(["iverilog", "-g2012", *overrides, "-o", str(program), *SOURCES], work / f"compile_{name}.log")
+        sources = [argument.format(netlist=netlist, pdk=os.environ["PDK_ROOT"]) for argument in arguments]
+        run(["iverilog", "-o", str(program), *sources], work / f"compile_{name}.log")
         text = run(["vvp", "-n", str(program)], work / f"run_{name}.log")
         counts = summary(text)
+        print(f"{name}: failures {counts[0]}, unknown outputs {counts[1]}", file=sys.stderr)
         failures += counts[0]
         unknown_outputs += counts[1]
         for line in text.splitlines():
@@ -58,6 +75,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, KeyError, OSError) as error:
+    except (BenchError, seq_flow.FlowError, KeyError, OSError) as error:
         print(f"seq_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -78,16 +78,21 @@ def run(command, log, cwd):
     return log.read_text()
 
 
-def main():
-    work = Path(os.environ["SIGNOFF_DIR"]) / "flow"
+def build(work, names):
+    """Run the stock flow from scratch in work and return the flow's values of names."""
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     make = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
+    run([*make, "finish"], work / "flow.log", work)
+    return flow_variables(run([*make, "-s", *(f"print-{name}" for name in names)], work / "print.log", work), names)
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"]) / "flow"
 
     # FLOW FROM SCRATCH
-    run([*make, "finish"], work / "flow.log", work)
     names = ["RESULTS_DIR", "REPORTS_DIR", *(f"{corner.upper()}_LIB_FILES" for corner in CORNERS)]
-    told = flow_variables(run([*make, "-s", *(f"print-{name}" for name in names)], work / "print.log", work), names)
+    told = build(work, names)
 
     # ONE CORNER A SESSION
     figures = {}

@@ -2,11 +2,17 @@
 `timescale 1ns / 1ps
 
 module seq_tb #(
-    parameter int PRE_CYCLES   = 0,  // 0 keeps the sequencer's own counts
-    parameter int READY_CYCLES = 0
+    parameter int PRE_CYCLES   = 5,   // the documented counts, which the design must have
+    parameter int READY_CYCLES = 23,
+    parameter bit SET_COUNTS   = 0    // 1 gives the design these counts instead
 );
 
     localparam int HALF_PERIOD = 10;  // 50 MHz
+
+    // The clock may stop on the sixth rising edge after wake falls. The sequencer needs four
+    // (two synchroniser stages, ready, pd), a fifth when the first misses wake's fall, and one
+    // is kept to spare.
+    localparam int SLEEP_EDGES = 6;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -14,18 +20,15 @@ module seq_tb #(
     logic pd, pre, ready;
 
     bit clock_running = 1'b0;
-    int pre_cycles, ready_cycles;  // counts in force, read from the sequencer
     int edge_count = 0;
     int failures = 0;
     int unknown_outputs = 0;
 
     // DEVICE UNDER TEST
-    if (PRE_CYCLES > 0) begin : tuned
+    if (SET_COUNTS) begin : tuned
         frostamp_seq #(.PRE_CYCLES(PRE_CYCLES), .READY_CYCLES(READY_CYCLES)) dut (.*);
-        initial {pre_cycles, ready_cycles} = {dut.PRE_CYCLES, dut.READY_CYCLES};
     end else begin : own
         frostamp_seq dut (.*);
-        initial {pre_cycles, ready_cycles} = {dut.PRE_CYCLES, dut.READY_CYCLES};
     end
 
     // CLOCK
@@ -39,12 +42,16 @@ module seq_tb #(
             $display("FAIL at %0d ns, edge %0d: %s", $time, edge_count, what);
     endtask
 
-    task automatic check_reset_state(string when);
+    task automatic count_unknowns();
         logic [2:0] outputs = {pd, pre, ready};
         for (int index = 0; index < 3; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
                 unknown_outputs++;
-        if (outputs !== 3'b110)
+    endtask
+
+    task automatic check_reset_state(string when);
+        count_unknowns();
+        if ({pd, pre, ready} !== 3'b110)
             fail($sformatf("%s: pd pre ready = %b%b%b, not 110", when, pd, pre, ready));
     endtask
 
@@ -76,9 +83,9 @@ module seq_tb #(
                         expect_ready = 1'b0;
                     end else begin
                         awake_edges++;
-                        if (awake_edges >= pre_cycles)
+                        if (awake_edges >= PRE_CYCLES)
                             expect_pre = 1'b0;
-                        if (awake_edges >= ready_cycles)
+                        if (awake_edges >= READY_CYCLES)
                             expect_ready = 1'b1;
                     end
                 LEAVING: begin
@@ -89,8 +96,10 @@ module seq_tb #(
             samples = {samples[0], wake};
         end
 
-    always @(posedge clk)
+    always @(posedge clk) begin
         edge_count++;
+        count_unknowns();
+    end
 
     // CHECKS AT EVERY FALLING EDGE
     // Besides the expectation, the counts are measured from pd's own fall, and the order and
@@ -101,6 +110,7 @@ module seq_tb #(
     int   pd_falls = 0;
 
     always @(negedge clk) begin
+        count_unknowns();
         if ({pd, pre, ready} !== {expect_pd, expect_pre, expect_ready})
             fail($sformatf("pd pre ready = %b%b%b, expected %b%b%b", pd, pre, ready,
                            expect_pd, expect_pre, expect_ready));
@@ -111,12 +121,12 @@ module seq_tb #(
         end
         if (last_pre === 1'b1 && pre === 1'b0) begin
             pre_fall_edge = edge_count;
-            if (edge_count - pd_fall_edge != pre_cycles)
-                fail($sformatf("pre fell %0d edges after pd, not %0d", edge_count - pd_fall_edge, pre_cycles));
+            if (edge_count - pd_fall_edge != PRE_CYCLES)
+                fail($sformatf("pre fell %0d edges after pd, not %0d", edge_count - pd_fall_edge, PRE_CYCLES));
         end
         if (last_ready === 1'b0 && ready === 1'b1) begin
-            if (edge_count - pd_fall_edge != ready_cycles)
-                fail($sformatf("ready rose %0d edges after pd fell, not %0d", edge_count - pd_fall_edge, ready_cycles));
+            if (edge_count - pd_fall_edge != READY_CYCLES)
+                fail($sformatf("ready rose %0d edges after pd fell, not %0d", edge_count - pd_fall_edge, READY_CYCLES));
             if (pre_fall_edge < pd_fall_edge || pre_fall_edge >= edge_count)
                 fail("ready rose before pre fell");
         end
@@ -150,19 +160,31 @@ module seq_tb #(
         edges(samples_low);
     endtask
 
+    // wake falls, and the clock stops on the last rising edge that the contract promises
+    task automatic sleep_and_stop(string when);
+        wake = 1'b0;
+        repeat (SLEEP_EDGES) @(posedge clk);
+        clock_running = 1'b0;
+        #(40 * HALF_PERIOD);
+        if ({pd, pre, ready} !== 3'b110)
+            fail($sformatf("%s: pd pre ready = %b%b%b with the clock stopped, not 110", when, pd, pre, ready));
+        clock_running = 1'b1;
+        edges(2);
+    endtask
+
     // SEQUENCES
     int falls_before;
 
     initial begin
         #1;
-        if (pre_cycles < 2 || ready_cycles < pre_cycles + 2)
+        if (PRE_CYCLES < 2 || READY_CYCLES < PRE_CYCLES + 2)
             $fatal(1, "PRE_CYCLES %0d and READY_CYCLES %0d leave no room for a wake that falls in the count",
-                   pre_cycles, ready_cycles);
-        $display("PRE_CYCLES = %0d, READY_CYCLES = %0d", pre_cycles, ready_cycles);
+                   PRE_CYCLES, READY_CYCLES);
+        $display("PRE_CYCLES = %0d, READY_CYCLES = %0d", PRE_CYCLES, READY_CYCLES);
 
         // reset with the clock still stopped
         rst_n = 1'b0;
-        #4;
+        #(HALF_PERIOD / 2);
         check_reset_state("reset without a clock");
 
         // clock runs in reset, then release
@@ -173,16 +195,16 @@ module seq_tb #(
         check_reset_state("after reset with the clock running");
 
         // wake and sleep
-        wake_for(ready_cycles + 6, 6);
+        wake_for(READY_CYCLES + 6, 6);
 
         // wake falls before pre, then between pre and ready
-        wake_for(pre_cycles / 2, 6);
-        wake_for((pre_cycles + ready_cycles) / 2, 6);
+        wake_for(PRE_CYCLES / 2, 6);
+        wake_for((PRE_CYCLES + READY_CYCLES) / 2, 6);
 
         // wake again one cycle after sleep, and again once pd has risen
-        wake_for(ready_cycles + 4, 1);
-        wake_for(ready_cycles + 4, 3);
-        wake_for(ready_cycles + 4, 6);
+        wake_for(READY_CYCLES + 4, 1);
+        wake_for(READY_CYCLES + 4, 3);
+        wake_for(READY_CYCLES + 4, 6);
 
         // a short pulse across a rising edge is caught
         falls_before = pd_falls;
@@ -205,14 +227,14 @@ module seq_tb #(
 
         // reset while counting, and once ready is high
         wake = 1'b1;
-        edges(2 + (pre_cycles + ready_cycles) / 2);
+        edges(2 + (PRE_CYCLES + READY_CYCLES) / 2);
         rst_n = 1'b0;
-        #1 check_reset_state("reset asserted during the count");
+        #(HALF_PERIOD / 2) check_reset_state("reset asserted during the count");
         edges(2);
         rst_n = 1'b1;
-        edges(ready_cycles + 6);
+        edges(READY_CYCLES + 6);
         rst_n = 1'b0;
-        #1 check_reset_state("reset asserted with ready high");
+        #(HALF_PERIOD / 2) check_reset_state("reset asserted with ready high");
         wake = 1'b0;
         edges(2);
         rst_n = 1'b1;
@@ -225,9 +247,17 @@ module seq_tb #(
         if ({pd, pre, ready} !== 3'b110)
             fail("outputs moved while the clock was stopped");
         clock_running = 1'b1;
-        edges(ready_cycles + 6);
+        edges(READY_CYCLES + 6);
         wake = 1'b0;
         edges(6);
+
+        // clock stopped on the last promised edge, with ready high and during the count
+        wake = 1'b1;
+        edges(READY_CYCLES + 6);
+        sleep_and_stop("sleep with ready high");
+        wake = 1'b1;
+        edges(PRE_CYCLES + 3);
+        sleep_and_stop("sleep during the count");
 
         // clock stopped again with wake low
         clock_running = 1'b0;

@@ -21,7 +21,7 @@ RATES = 12            # points from the slowest to the fastest rate
 CLOCK_NS = 20.0
 WAKE_PHASE_NS = 5.0   # wake changes this long after a clock edge
 START_NS = 1000.0     # first wake, after the sequencer's reset
-SLEEP_CYCLES = 5      # wake's fall to the next wake's rise, at the fastest rate
+SLEEP_CYCLES = 6      # wake's fall to the next wake's rise, at the fastest rate
 VIN, VCM = 1.0, 0.9
 MODEL = {"gb_mhz": ("gb_hz", 1e6), "slew_v_per_us": ("slew_v_per_s", 1e6), "a0": ("a0", 1.0),
          "a_pre": ("a_pre", 1.0), "vos_mv": ("vos_v", 1e-3), "t_bias_ns": ("t_bias_ns", 1.0),
@@ -114,7 +114,7 @@ def main(model_run, idd_run, output, run_name):
     _, _, single = record(folder, parameters, 100 * hold_ns, hold_ns, 1)
     lag_ns = single["pd_fall_ns"][0] - START_NS - WAKE_PHASE_NS
     awake_ns = lag_ns + hold_ns + WAKE_PHASE_NS
-    # the sequencer needs up to four edges to return to power-down after wake falls, and one spare
+    # the sequencer needs up to five edges to return to power-down after wake falls, and one spare
     fastest_ns = CLOCK_NS * math.ceil((awake_ns + SLEEP_CYCLES * CLOCK_NS) / CLOCK_NS)
 
     rates, currents, errors = [], [], []

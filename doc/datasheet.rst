@@ -140,7 +140,9 @@ A rising wake reaches the sequencer's counter after its two-flip-flop synchronis
 edge releases pd. pre falls PRE_CYCLES later and ready rises READY_CYCLES after pd, both counted in
 clock cycles. A falling wake clears ready on the next edge, and pd and pre rise one edge after that,
 also when wake falls during the count. The clock may stop while the stage sleeps. It must run from
-wake's rise until ready, and for four cycles after wake falls.
+wake's rise until ready, and for six rising edges after wake falls. The sequencer needs four (two
+synchroniser stages, ready, pd), a fifth when wake's fall misses the first edge's setup time, and
+one is spare. The sequencer's testbench stops the clock on the sixth edge and checks the sleep state.
 
 .. list-table::
    :header-rows: 1

@@ -66,7 +66,7 @@ starts the conversion (phi1e falls, then phi1, then phi2 rises) on ready.
 
 | Port of frostamp_seq | Direction | Meaning |
 |---|---|---|
-| clk | input | 50 MHz; may stop while the stage sleeps, but must run from wake's rise until ready and for four cycles after wake falls |
+| clk | input | 50 MHz; may stop while the stage sleeps, but must run from wake's rise until ready and for six rising edges after wake falls |
 | rst_n | input | asynchronous reset, low; pd = 1, pre = 1, ready = 0 |
 | wake | input | high to wake, low to sleep; asynchronous, taken through two flip-flops |
 | pd, pre | output | to frostamp, registered |
