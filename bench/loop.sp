@@ -1,5 +1,5 @@
 frostamp loop: phase margins with the loop broken at the op-amp output
-.include "$ROOT/design/frostamp.spice"
+.include "$ROOT/bench/routes.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * The leaves are wired as in the top level, except that the op-amp drives xa and a probe
 * (vmeas, vinj, iinj) sits between xa and the network's out. Phases are held: amp=1 is the

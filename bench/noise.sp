@@ -1,5 +1,5 @@
 frostamp noise: output noise in the amplification configuration, from .noise
-.include "$ROOT/design/frostamp.spice"
+.include "$ROOT/bench/routes.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * ngspice has no periodic noise analysis, so this is an estimate: the op-amp and the switches
 * in the held amplification configuration, 1 kHz to 1 GHz, without the sampled kT/C on Cs.

@@ -1,5 +1,5 @@
 frostamp offset: op-amp in unity gain at 0.9 V
-.include "$ROOT/design/frostamp.spice"
+.include "$ROOT/bench/routes.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * The figure is taken from a transient, after a supply ramp has started the reference and the
 * loop has settled, because a failed operating point would pass silently.

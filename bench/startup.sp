@@ -1,5 +1,5 @@
 frostamp_bias start-up into its real loads, from a slow supply ramp and a power-down release
-.include "$ROOT/design/frostamp.spice"
+.include "$ROOT/bench/routes.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 * SUPPLIES

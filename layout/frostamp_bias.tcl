@@ -251,6 +251,29 @@ pin pd metal3 22.0 $pd_bus
 pin vbn metal2 17.5 $vbn_bus
 pin vbp metal2 17.5 $vbp_bus
 
+# TOP-LEVEL PINS
+# Every port rises to a met5 pad, where the top level's routes land. from is the lowest
+# metal that the net has at the pad.
+proc top_pin {x y from} {
+    if {$from <= 1} {via 1 $x $y}
+    if {$from <= 2} {
+        via 2 $x $y
+        rectangle metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+    box values [scaled [expr {$x - 0.17}]] [scaled [expr {$y - 0.17}]] \
+        [scaled [expr {$x + 0.17}]] [scaled [expr {$y + 0.17}]]
+    sky130::via3_draw
+    box values [scaled [expr {$x - 0.9}]] [scaled [expr {$y - 0.9}]] \
+        [scaled [expr {$x + 0.9}]] [scaled [expr {$y + 0.9}]]
+    sky130::via4_draw
+}
+
+top_pin 21.2 $pd_bus 3
+top_pin 25.0 $vbn_bus 3
+top_pin 29.0 $vbp_bus 3
+top_pin 40.0 10.94 1
+top_pin 10.0 -3.13 1
+
 select clear
 gds write ../../gds/frostamp_bias.gds
 quit -noprompt

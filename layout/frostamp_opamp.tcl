@@ -357,6 +357,30 @@ foreach {name i target line} {xminvn 1 -22.5 51.2 xminvp 1 -2.2 51.2 xmcg 0 -8.3
     }
 }
 
+# TOP-LEVEL PINS
+# Every port rises to a met5 pad, where the top level's routes land. from is the lowest
+# metal that the net has at the pad.
+proc top_pin {x y from} {
+    if {$from <= 1} {via via1 $x $y}
+    if {$from <= 2} {
+        via via2 $x $y
+        rectangle metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+    via via3 $x $y
+    area [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    sky130::via4_draw
+}
+
+top_pin -4.0 $inp_line 3
+top_pin 4.0 $inn_line 3
+top_pin 39.8 40.0 3
+top_pin -5.0 1.0 3
+top_pin -10.0 52.2 3
+top_pin -8.3 48.5 3
+top_pin 8.3 48.5 3
+top_pin 20.0 46.3 1
+top_pin -25.9 25.0 1
+
 select top cell
 gds write ../../gds/frostamp_opamp.gds
 quit -noprompt
