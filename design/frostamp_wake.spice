@@ -18,14 +18,19 @@ xeninvp enb en vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58
 * follows (vdda - Vgs)/R and the reference roughly T/R, so the two agree except at low supply
 * and high temperature (ss_hot), where vbn starts about 3 percent low.
 xnsw ntop enb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnres ntop nrep vssa sky130_fd_pr__res_high_po w=0.69 l=22  $ about 80 uA, trimmed by hand for vbn within 1 mV at tt
+* about 80 uA, trimmed by hand for vbn within 1 mV at tt. The earlier l of 22 was trimmed without
+* ngspice's HSPICE compatibility mode (hsa), in which the kit's poly resistors simulate lower,
+* and left vbn 5.7 mV high once run as sign-off runs it.
+xnres ntop nrep vssa sky130_fd_pr__res_high_po w=0.69 l=24.4
 xnrep nrep nrep vssa vssa sky130_fd_pr__nfet_01v8 W=40 L=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xnlink nrep en vbn vssa sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBP REPLICA
 * Two vbp units carrying two vbn units, the reference's own ratio. The sink switches sit on
 * the drain side, so that the sinks see the full vbn.
-xbrep vbrep vbrep vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Four 5 um fingers rather than two of 10, since the reference's vbp units are drawn as 5/1
+* fingers. The total W, and so the current density, is unchanged.
+xbrep vbrep vbrep vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xbsw vbrep en bsink vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbsink bsink vbn vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xbn vbrep en vbp vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,16 +47,5 @@ xn1n prep en n1 vssa sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=
 xn1p prep enb n1 vdda sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xngn prep en ng vssa sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xngp prep enb ng vdda sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE LOADS
-cvbn vbn vssa 5f
-cvbp vbp vssa 2f
-cn1 n1 vssa 5f
-cng ng vssa 5f
-cprep prep vssa 5f
-cnrep nrep vssa 3f
-cvbrep vbrep vssa 2f
-cen en vssa 3f
-cenb enb vssa 3f
 
 .ends frostamp_wake
