@@ -18,9 +18,9 @@ xeninvp enb en vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58
 * follows (vdda - Vgs)/R and the reference roughly T/R, so the two agree except at low supply
 * and high temperature (ss_hot), where vbn starts about 3 percent low.
 xnsw ntop enb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 80 uA, trimmed by hand for vbn within 1 mV at tt. The earlier l of 22 was trimmed without
-* ngspice's HSPICE compatibility mode (hsa), in which the kit's poly resistors simulate lower,
-* and left vbn 5.7 mV high once run as sign-off runs it.
+* about 80 uA, trimmed by hand for vbn within 1 mV at tt. An l of 22 met that only without
+* ngspice's HSPICE compatibility mode (hsa). Sign-off runs with it, and there l = 22 left vbn
+* 5.7 mV high.
 xnres ntop nrep vssa sky130_fd_pr__res_high_po w=0.69 l=24.4
 xnrep nrep nrep vssa vssa sky130_fd_pr__nfet_01v8 W=40 L=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xnlink nrep en vbn vssa sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
