@@ -269,9 +269,9 @@ proc top_pin {x y from} {
 }
 
 top_pin 21.2 $pd_bus 3
-top_pin 25.0 $vbn_bus 3
-top_pin 29.0 $vbp_bus 3
-top_pin 40.0 10.94 1
+top_pin 30.0 $vbn_bus 3
+top_pin 25.0 $vbp_bus 3
+top_pin 46.0 10.94 1
 top_pin 10.0 -3.13 1
 
 select clear

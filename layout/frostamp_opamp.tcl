@@ -371,15 +371,15 @@ proc top_pin {x y from} {
     sky130::via4_draw
 }
 
-top_pin -4.0 $inp_line 3
-top_pin 4.0 $inn_line 3
+top_pin 4.0 $inp_line 3
+top_pin -4.0 $inn_line 3
 top_pin 39.8 40.0 3
-top_pin -5.0 1.0 3
-top_pin -10.0 52.2 3
+top_pin -8.0 1.0 3
+top_pin -15.0 52.2 3
 top_pin -8.3 48.5 3
 top_pin 8.3 48.5 3
 top_pin 20.0 46.3 1
-top_pin -25.9 25.0 1
+top_pin -25.9 10.0 1
 
 select top cell
 gds write ../../gds/frostamp_opamp.gds

@@ -24,7 +24,7 @@ proc rectangle {layer x1 y1 x2 y2} {
 }
 
 proc via {kind x y {width 0} {height 0}} {
-    set size [dict get {via1 0.26 via2 0.3} $kind]
+    set size [dict get {via1 0.26 via2 0.3 via3 0.34} $kind]
     if {$width == 0} {set width $size}
     if {$height == 0} {set height $size}
     area [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
@@ -346,15 +346,15 @@ track $line(psink) 22.2 30.2
 track $line(bsink) 35.1 37.9
 track $line(nrep) -0.2 14.6
 track $line(en) 15.6 80.0
-track $line(n1) 48.6 49.8
+track $line(n1) 46.4 49.8
 track $line(ng) 52.0 53.2
-track $line(vbp) 55.6 56.8
+track $line(vbp) 55.6 58.1
 track $line(vbrep) 40.3 62.3
 track $line(prep) 27.6 55.6
 track $line(ntop) -0.2 2.8
 track $line(enb) 3.8 81.4
-track $line(pd) 71.8 73.0
-track $line(pre) 68.4 69.6
+track $line(pd) 71.8 75.6
+track $line(pre) 65.4 69.6
 track $line(preb) 70.2 76.4
 track $line(enmid) 73.8 75.0
 
@@ -373,6 +373,30 @@ label_net vbn metal3 26.0 $line(vbn)
 label_net vbp metal3 55.9 $line(vbp)
 label_net n1 metal3 48.9 $line(n1)
 label_net ng metal3 52.3 $line(ng)
+
+# TOP-LEVEL PINS
+# Every port rises to a met5 pad, where the top level's routes land. from is the lowest
+# metal that the net has at the pad. The pads must stand 3.64 um apart, so some tracks run
+# on past their last lead.
+proc top_pin {x y from} {
+    if {$from <= 1} {via via1 $x $y}
+    if {$from <= 2} {
+        via via2 $x $y
+        rectangle metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+    via via3 $x $y
+    area [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    sky130::via4_draw
+}
+
+top_pin 26.0 $line(vbn) 3
+top_pin 47.0 $line(n1) 3
+top_pin 52.6 $line(ng) 3
+top_pin 57.5 $line(vbp) 3
+top_pin 66.0 $line(pre) 3
+top_pin 75.0 $line(pd) 3
+top_pin 3.0 -3.3 1
+top_pin 40.0 25.0 1
 
 select top cell
 gds write ../../gds/frostamp_wake.gds
