@@ -389,7 +389,7 @@ proc top_pin {x y from} {
     sky130::via4_draw
 }
 
-top_pin 26.0 $line(vbn) 3
+top_pin 34.0 $line(vbn) 3
 top_pin 47.0 $line(n1) 3
 top_pin 52.6 $line(ng) 3
 top_pin 57.5 $line(vbp) 3
