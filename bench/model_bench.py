@@ -9,9 +9,10 @@ import sys
 import numpy as np
 
 import wake_post
-from measure import MeasureError, edges, final_value, read_complex, read_point, read_wrdata, worst
+from measure import (MeasureError, edges, final_value, read_complex, read_point, read_wrdata, settle_time, value_at,
+                     worst)
 from model_deck import stimulus
-from model_extract import bias_time, capacitance, open_loop, slew_rate
+from model_extract import bias_time, capacitance, closed_loop_tau, open_loop, rail_table, recovery_tau, slew_rate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WAKE_DECK = os.path.join(ROOT, "bench", "wake.sp")
@@ -20,6 +21,7 @@ SOURCES = [os.path.join(ROOT, path) for path in
            ("rtl/frostamp_seq.sv", "bench/wake_logic.sv", "model/frostamp_model.sv", "bench/model_tb.sv")]
 TOP = "frostamp_model_tb"
 STIMULUS = "model_stimulus.txt"
+RAILS = "model_rails.txt"
 
 # Op-amp output from 0.9 V at the open-loop operating point. In precharge the gain is only 6 to 25
 # and pre pulls n1 towards its replica, so the output sits up to about 0.25 V off (sf, -40 C), as
@@ -29,6 +31,7 @@ OPERATING_BAND = {"run": 50e-3, "pre": 0.4}
 INPUT_AT_HZ = 1e6        # frequency of the capacitance readings
 EDGE_GUARD = 10e-9       # final values end this far ahead of the next input edge
 SEQUENCE_MATCH = 5e-9    # the model's and the transistors' logic edges, bridges and buffers apart
+RAIL_STEP = 1e-9         # time step of the rail tables
 
 
 class RunError(Exception):
@@ -103,8 +106,7 @@ def block(folder, name, header, netlist, outputs, params=None):
 
 def icarus(folder, parameters, log, outputs=()):
     """Compile and run the model's testbench, and return what it reported, name by name."""
-    overrides = [f"-P{TOP}.{name}={value}" if isinstance(value, int) else f"-P{TOP}.{name}={value:.9g}"
-                 for name, value in parameters.items()]
+    overrides = [f"-P{TOP}.{name}={override(value)}" for name, value in parameters.items()]
     run(["iverilog", "-g2012", "-s", TOP, "-o", f"{log}.vvp"] + overrides + SOURCES, folder,
         f"{log}_compile.log", [f"{log}.vvp"])
     run(["vvp", "-n", f"{log}.vvp"], folder, f"{log}.log", outputs)
@@ -113,6 +115,12 @@ def icarus(folder, parameters, log, outputs=()):
         for name, value in re.findall(r"^(\w+) = (\S+)$", handle.read(), re.MULTILINE):
             report.setdefault(name, []).append(float(value))
     return report
+
+
+def override(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    return str(value) if isinstance(value, int) else f"{value:.9g}"
 
 
 def testbench_parameters(deck):
@@ -132,17 +140,21 @@ def sequence_times(folder, deck):
 
 # BLOCK RUNS
 def bias_parameters(folder, header, netlist, pre_ns):
-    block(folder, "bias_wake", header, netlist, ["bias_wake.txt"], {"tpre": pre_ns * 1e-9})
+    block(folder, "bias_wake", header, netlist, ["bias_wake.txt", "bias_cold.txt"], {"tpre": pre_ns * 1e-9})
     return bias_figures(folder)
 
 
 def bias_figures(folder):
-    run_ = read_wrdata(os.path.join(folder, "bias_wake.txt"), ["v(vbn)", "v(vbp)", "v(pd)", "v(pre)"])
-    time = run_["time"]
-    falls = edges(time, run_["v(pre)"], rising=False)
-    if len(falls) != 1:
-        raise MeasureError(f"expected one fall of pre, found {len(falls)}")
-    return {"t_bias_ns": bias_time(time, [run_["v(vbn)"], run_["v(vbp)"]], falls[0], time[-1]) * 1e9}
+    """Bias-up time from pre's fall after a full precharge, and from pd's fall with pre held low."""
+    figures = {}
+    for name, log, signal in (("t_bias_ns", "bias_wake.txt", "v(pre)"), ("t_bias_cold_ns", "bias_cold.txt", "v(pd)")):
+        run_ = read_wrdata(os.path.join(folder, log), ["v(vbn)", "v(vbp)", "v(pd)", "v(pre)"])
+        time = run_["time"]
+        falls = edges(time, run_[signal], rising=False)
+        if len(falls) != 1:
+            raise MeasureError(f"{log}: expected one fall of {signal}, found {len(falls)}")
+        figures[name] = bias_time(time, [run_["v(vbn)"], run_["v(vbp)"]], falls[0], time[-1]) * 1e9
+    return figures
 
 
 def step_parameters(folder, header, netlist):
@@ -183,7 +195,7 @@ def open_loop_figures(folder):
                            cin_opamp_pf=capacitance(sweep["frequency"], sweep["i(vac)"], sweep["v(inn)"],
                                                     INPUT_AT_HZ) * 1e12)
         else:
-            figures.update(a_pre=dc_gain, gb_pre_hz=bandwidth)
+            figures.update(a_pre=dc_gain, gb_pre_hz=bandwidth, vos_pre_v=point["v(out)"] - point["v(inp)"])
     return figures
 
 
@@ -201,19 +213,78 @@ def capacitor_figures(folder):
     return {"cs_pf": cs * 1e12, "cf_pf": cf * 1e12, "csum_pf": (total - cs - cf) * 1e12}
 
 
+def amplification_parameters(folder, header, netlist):
+    block(folder, "amp_closed", header, netlist, ["amp_closed_op.txt", "amp_closed_ac.txt"])
+    return amplification_figures(folder)
+
+
+def amplification_figures(folder):
+    point = read_point(os.path.join(folder, "amp_closed_op.txt"), ["v(sum)", "v(out)"])
+    if abs(point["v(out)"] - point["v(sum)"]) > OPERATING_BAND["run"]:
+        raise MeasureError(f"amplification network's output at {point['v(out)']:.4f} V, off its operating point")
+    sweep = read_complex(os.path.join(folder, "amp_closed_ac.txt"), ["v(bottom)", "v(vcm)", "v(out)"])
+    response = sweep["v(out)"] / (sweep["v(bottom)"] - sweep["v(vcm)"])
+    return {"tau_amp_ns": closed_loop_tau(sweep["frequency"], response) * 1e9}
+
+
+def rail_parameters(folder, header, netlist, pre_ns, bias_ns):
+    block(folder, "reset_rails", header, netlist,
+          [f"reset_{kind}_{rail}.txt" for kind in ("rail", "release") for rail in ("low", "high")],
+          {"tpre": pre_ns * 1e-9})
+    return {**rail_figures(folder), **release_figures(folder, bias_ns)}
+
+
+def rail_figures(folder):
+    """Write the precharge response from each rail for the model, and return its ends."""
+    tables = {}
+    for rail in ("low", "high"):
+        run_ = read_wrdata(os.path.join(folder, f"reset_rail_{rail}.txt"), ["v(out)", "v(pd)"])
+        releases = edges(run_["time"], run_["v(pd)"], rising=False)
+        if len(releases) != 1:
+            raise MeasureError(f"reset_rail_{rail}.txt: expected one fall of pd, found {len(releases)}")
+        tables[rail] = rail_table(run_["time"], run_["v(out)"], releases[0], RAIL_STEP)
+    if not tables["low"][-1] < tables["high"][-1]:
+        raise MeasureError("the response from vssa ends above the one from vdda")
+    with open(os.path.join(folder, RAILS), "w") as handle:
+        for rail, table in tables.items():
+            for index, level in enumerate(table):
+                handle.write(f"{rail} {index * RAIL_STEP * 1e9:.3f} {level:.6f}\n")
+    return {"rail_low_end_v": tables["low"][-1], "rail_high_end_v": tables["high"][-1]}
+
+
+def release_figures(folder, bias_ns):
+    """Slew rate and time constant of the running reset network from each rail, from the bias's
+    settling after pre's fall to the end of the run."""
+    figures = {}
+    for rail, direction, rising in (("low", "rise", True), ("high", "fall", False)):
+        run_ = read_wrdata(os.path.join(folder, f"reset_release_{rail}.txt"), ["v(out)", "v(pd)", "v(pre)"])
+        time, out = run_["time"], run_["v(out)"]
+        falls = edges(time, run_["v(pre)"], rising=False)
+        if len(falls) != 1:
+            raise MeasureError(f"reset_release_{rail}.txt: expected one fall of pre, found {len(falls)}")
+        start = falls[0] + bias_ns * 1e-9
+        final = final_value(time, out, time[-1])
+        slew = slew_rate(time, out, start, time[-1], rising)
+        settle = settle_time(time, out, start, time[-1], final)
+        step = final - value_at(time, out, start)
+        figures[f"slew_reset_{direction}_v_per_s"] = slew
+        figures[f"tau_reset_{direction}_ns"] = recovery_tau(step, slew, settle) * 1e9
+    return figures
+
+
 # WAKE TIMES
 def wake_times(path):
     """Release, pre's and ready's delays and wake-up time of each measured wake, as the wake
-    testbench takes them."""
+    testbench takes them, with the drifts whose wake never settles in its conversion."""
     run_ = read_wrdata(path, wake_post.COLUMNS)
     events = wake_post.wake_events(run_)
     conversion_ends = edges(run_["time"], run_["v(phi2)"], rising=False)
+    unsettled = []
     for drift, event in events.items():
         window = conversion_ends[conversion_ends > event["release"]][0] - wake_post.PHASE_END_GUARD - event["release"]
         if event["wake"] >= window:
-            raise MeasureError(f"{os.path.basename(path)}: the {drift} wake never settles in its conversion, "
-                               "so there is no wake-up time to compare")
-    return events
+            unsettled.append(drift)
+    return events, unsettled
 
 
 def compare(model, transistors):
@@ -229,6 +300,31 @@ def compare(model, transistors):
                                    f"{transistors[name][event]:.5g} s in the transistors")
         error[name] = abs(model[name]["wake"] - transistors[name]["wake"]) / transistors[name]["wake"] * 100
     return error
+
+
+def part_times(path):
+    """Reset recovery (pd's fall until out stays within the band of its value at ready) and
+    amplification settling (phi2's rise until out stays within the band of the final value) of
+    each measured wake."""
+    run_ = read_wrdata(path, wake_post.COLUMNS)
+    time, out = run_["time"], run_["v(out)"]
+    starts = edges(time, run_["v(phi2)"], rising=True)
+    ends = edges(time, run_["v(phi2)"], rising=False)
+    parts = {}
+    for drift, event in wake_post.wake_events(run_).items():
+        release = event["release"]
+        ready = release + event["ready"]
+        reset = final_value(time, out, ready)
+        start = starts[starts > release][0]
+        end = ends[ends > start][0] - wake_post.PHASE_END_GUARD
+        parts[drift] = {"recovery": settle_time(time, out, release, ready, reset),
+                        "settling": settle_time(time, out, start, end, event["final"])}
+    return parts
+
+
+def signed_errors(model, transistors, part):
+    return {drift: (model[drift][part] - transistors[drift][part]) / transistors[drift][part] * 100
+            for drift in transistors}
 
 
 def print_figures(figures):
@@ -255,6 +351,8 @@ def main():
         parameters.update(step_parameters(folder, header, netlist))
         parameters.update(open_loop_parameters(folder, header, netlist))
         parameters.update(capacitor_parameters(folder, header, netlist))
+        parameters.update(amplification_parameters(folder, header, netlist))
+        parameters.update(rail_parameters(folder, header, netlist, pre_ns, parameters["t_bias_ns"]))
     finally:
         process, log = transistors
         if sys.exc_info()[0] is not None:
@@ -264,19 +362,35 @@ def main():
     check(process.returncode, folder, "wake.log", outputs)
 
     # MODEL
-    model = {name: parameters[name] for name in ("gb_hz", "slew_v_per_s", "a0", "a_pre", "vos_v", "t_bias_ns",
-                                                 "cs_pf", "cf_pf")}
+    model = {name: parameters[name] for name in ("gb_hz", "a0", "a_pre", "gb_pre_hz", "vos_v", "vos_pre_v", "t_bias_ns",
+                                                 "t_bias_cold_ns", "cs_pf", "cf_pf", "tau_amp_ns",
+                                                 "slew_reset_rise_v_per_s", "slew_reset_fall_v_per_s",
+                                                 "tau_reset_rise_ns", "tau_reset_fall_ns")}
+    model["slew_v_per_s"] = parameters["slew_rise_v_per_s"]
+    model["slew_fall_v_per_s"] = parameters["slew_fall_v_per_s"]
     model["cin_pf"] = parameters["cin_opamp_pf"] + parameters["csum_pf"]
+    model["rail_file"] = RAILS
     print_figures({
         "gb_mhz": model["gb_hz"] / 1e6,
-        "slew_v_per_us": model["slew_v_per_s"] / 1e6,
+        "slew_v_per_us": parameters["slew_v_per_s"] / 1e6,
         "slew_rise_v_per_us": parameters["slew_rise_v_per_s"] / 1e6,
         "slew_fall_v_per_us": parameters["slew_fall_v_per_s"] / 1e6,
         "a0": model["a0"],
         "a_pre": model["a_pre"],
         "gb_pre_mhz": parameters["gb_pre_hz"] / 1e6,
         "vos_mv": model["vos_v"] * 1e3,
+        "vos_pre_mv": model["vos_pre_v"] * 1e3,
         "t_bias_ns": model["t_bias_ns"],
+        "t_bias_cold_ns": model["t_bias_cold_ns"],
+        "tau_amp_ns": model["tau_amp_ns"],
+        "tau_amp_beta_gb_ns": 1e9 * (model["cf_pf"] + model["cs_pf"] + model["cin_pf"])
+                              / (2 * np.pi * model["cf_pf"] * model["gb_hz"]),
+        "slew_reset_rise_v_per_us": model["slew_reset_rise_v_per_s"] / 1e6,
+        "slew_reset_fall_v_per_us": model["slew_reset_fall_v_per_s"] / 1e6,
+        "tau_reset_rise_ns": model["tau_reset_rise_ns"],
+        "tau_reset_fall_ns": model["tau_reset_fall_ns"],
+        "rail_low_end_v": parameters["rail_low_end_v"],
+        "rail_high_end_v": parameters["rail_high_end_v"],
         "cs_pf": model["cs_pf"],
         "cf_pf": model["cf_pf"],
         "cin_pf": model["cin_pf"],
@@ -287,9 +401,28 @@ def main():
     icarus(folder, {**model, **testbench_parameters(deck), "vdd_v": vdd}, "model", ["model.txt"])
 
     # COMPARISON
-    # The worse of the two drift cases is the figure.
-    model_wakes = wake_times(os.path.join(folder, "model.txt"))
-    transistor_wakes = wake_times(os.path.join(folder, outputs[0]))
+    # The worse of the two drift cases is the figure. The parts come first, since they have a
+    # figure even when a wake does not settle in its conversion.
+    model_parts = part_times(os.path.join(folder, "model.txt"))
+    transistor_parts = part_times(os.path.join(folder, outputs[0]))
+    parts = {}
+    for part in ("recovery", "settling"):
+        error = signed_errors(model_parts, transistor_parts, part)
+        parts[f"{part}_error_pct"] = worst(list(error.values()), key=abs)
+        for drift in error:
+            parts[f"{part}_error_{drift}_pct"] = error[drift]
+            parts[f"model_{part}_{drift}_ns"] = model_parts[drift][part] * 1e9
+            parts[f"transistor_{part}_{drift}_ns"] = transistor_parts[drift][part] * 1e9
+    print_figures(parts)
+    model_wakes, model_unsettled = wake_times(os.path.join(folder, "model.txt"))
+    transistor_wakes, transistor_unsettled = wake_times(os.path.join(folder, outputs[0]))
+    for drift in wake_post.DRIFTS:
+        print(f"model wake {drift}: {model_wakes[drift]['wake'] * 1e9:.1f} ns, "
+              f"transistors {transistor_wakes[drift]['wake'] * 1e9:.1f} ns", file=sys.stderr)
+    for side, unsettled in (("model", model_unsettled), ("transistors", transistor_unsettled)):
+        if unsettled:
+            raise MeasureError(f"the {side}' {', '.join(unsettled)} wake never settles in its conversion, "
+                               "so there is no wake-up time to compare")
     error = compare(model_wakes, transistor_wakes)
     figures = {
         "wake_error_pct": worst(list(error.values()), key=lambda value: value),

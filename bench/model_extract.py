@@ -4,12 +4,13 @@ import math
 
 import numpy as np
 
-from measure import MeasureError, final_value, settle_time
+from measure import SETTLE_BAND, MeasureError, final_value, settle_time
 
 SLEW_FROM = 0.2      # share of the step where the slope is taken from
 SLEW_TO = 0.7        # and where it ends, short of the exponential tail
 BIAS_BAND = 0.01     # bias lines settled: within 1% of their final values
 FLAT_BAND = 0.01     # open-loop gain flat to 1% at the lowest frequencies
+CLOSED_FROM_HZ = 100e3  # closed-loop reference, above the corner of the bench's DC path
 
 
 def slew_rate(time, signal, start, end, rising):
@@ -76,3 +77,54 @@ def bias_time(time, lines, start, end):
             raise MeasureError("a bias line ends at or below 0 V")
         times.append(settle_time(time, signal, start, end, final, band=BIAS_BAND * final))
     return max(times)
+
+
+def closed_loop_tau(frequency, response):
+    """Time constant 1/(2 pi f3) of a closed loop, with f3 where its magnitude is 3 dB below its
+    value at CLOSED_FROM_HZ."""
+    magnitude = np.abs(response)
+    if len(magnitude) < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("too few points, or frequency does not increase")
+    start = int(np.argmin(np.abs(np.log(frequency / CLOSED_FROM_HZ))))
+    level = magnitude[start] / math.sqrt(2)
+    below = np.nonzero(magnitude[start:] < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("the closed loop never falls by 3 dB")
+    index = start + below[0]
+    fraction = (math.log(level) - math.log(magnitude[index - 1])) / (
+        math.log(magnitude[index]) - math.log(magnitude[index - 1]))
+    corner = math.exp(math.log(frequency[index - 1]) + fraction * math.log(frequency[index] / frequency[index - 1]))
+    return 1 / (2 * math.pi * corner)
+
+
+def rail_table(time, signal, start, step):
+    """The signal from start to the end of the run on a uniform grid of step."""
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("table start lies outside the run")
+    grid = start + step * np.arange(int((time[-1] - start) / step + 1e-6) + 1)
+    return np.interp(grid, time, signal)
+
+
+def recovery_tau(step, slew, settle, band=SETTLE_BAND):
+    """Time constant with which a pull of step at rate step/tau, clamped to slew, settles to band
+    in settle, as the model moves."""
+    step = abs(step)
+    if step <= band or settle <= 0:
+        raise MeasureError("the recovery starts inside its band")
+
+    def settling(tau):
+        linear = slew * tau
+        if step > linear:
+            return (step - linear) / slew + tau * math.log(linear / band)
+        return tau * math.log(step / band)
+
+    low, high = band / slew, settle
+    if not settling(low) < settle < settling(high):
+        raise MeasureError(f"no time constant settles a {step:.3f} V recovery in {settle * 1e9:.1f} ns")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if settling(middle) < settle:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)

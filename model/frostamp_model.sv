@@ -2,16 +2,27 @@
 `timescale 1ns / 1ps
 
 module frostamp_model #(
-    parameter real gb_hz        = 15.8e6,  // op-amp gain-bandwidth product
-    parameter real slew_v_per_s = 8.0e6,
-    parameter real a0           = 15000.0, // op-amp DC gain, running
-    parameter real a_pre        = 16.0,    // op-amp DC gain while pre ties n1 and ng
-    parameter real vos_v        = 0.0,
-    parameter real t_bias_ns    = 10.0,    // pre's fall to the bias lines settled
-    parameter real cs_pf        = 4.0,
-    parameter real cf_pf        = 1.0,
-    parameter real cin_pf       = 0.45,    // op-amp input and the rest of sum
-    parameter real step_ns      = 0.1
+    parameter real   gb_hz             = 15.8e6,  // op-amp gain-bandwidth product, running
+    parameter real   slew_v_per_s      = 8.0e6,   // rising output
+    parameter real   slew_fall_v_per_s = 0.0,     // falling output, 0 for the rising rate
+    parameter real   a0                = 15000.0, // op-amp DC gain, running
+    parameter real   a_pre             = 16.0,    // op-amp DC gain while pre ties n1 and ng
+    parameter real   gb_pre_hz         = 3.3e6,
+    parameter real   vos_v             = 0.0,
+    parameter real   vos_pre_v         = 0.0,     // follower output less vcm in precharge
+    parameter real   t_bias_ns         = 10.0,    // later of pd's and pre's fall to the bias settled
+    parameter real   t_bias_cold_ns    = 1000.0,  // the same without a full precharge
+    parameter real   precharge_ns      = 100.0,   // PRE_CYCLES of a 20 ns clock
+    parameter real   cs_pf             = 4.0,
+    parameter real   cf_pf             = 1.0,
+    parameter real   cin_pf            = 0.45,    // op-amp input and the rest of sum
+    parameter real   tau_amp_ns        = 0.0,     // closed amplification network, 0 for 1/(2 pi beta GB)
+    parameter real   slew_reset_rise_v_per_s = 0.0,  // running reset network, 0 for the op-amp's
+    parameter real   slew_reset_fall_v_per_s = 0.0,
+    parameter real   tau_reset_rise_ns = 0.0,     // running reset network, 0 for 1/(2 pi GB)
+    parameter real   tau_reset_fall_ns = 0.0,
+    parameter        rail_file         = "",      // precharge response from each rail, "" for none
+    parameter real   step_ns           = 1.0      // output refresh while it moves
 ) (
     input  real  vdda,
     input  real  vssa,
@@ -28,70 +39,317 @@ module frostamp_model #(
     localparam real PI = 3.141592653589793;
     localparam real GAIN = cs_pf / cf_pf;
     localparam real BETA_AMP = cf_pf / (cf_pf + cs_pf + cin_pf);
-    localparam real SLEW_V_PER_NS = slew_v_per_s * 1.0e-9;
+    localparam real SLEW_RISE = slew_v_per_s * 1.0e-9;  // V per ns
+    localparam real SLEW_FALL = (slew_fall_v_per_s > 0.0 ? slew_fall_v_per_s : slew_v_per_s) * 1.0e-9;
+    localparam real RESET_RISE = slew_reset_rise_v_per_s > 0.0 ? slew_reset_rise_v_per_s * 1.0e-9 : SLEW_RISE;
+    localparam real RESET_FALL = slew_reset_fall_v_per_s > 0.0 ? slew_reset_fall_v_per_s * 1.0e-9 : SLEW_FALL;
+    localparam real TAU_RUN_NS = 1.0e9 / (2.0 * PI * gb_hz);
+    localparam real TAU_RESET_RISE = tau_reset_rise_ns > 0.0 ? tau_reset_rise_ns : TAU_RUN_NS;
+    localparam real TAU_RESET_FALL = tau_reset_fall_ns > 0.0 ? tau_reset_fall_ns : TAU_RUN_NS;
+    localparam real TAU_AMP = tau_amp_ns > 0.0 ? tau_amp_ns : TAU_RUN_NS / BETA_AMP;
+    localparam real TAU_PRE_AMP = 1.0e9 / (2.0 * PI * BETA_AMP * gb_pre_hz);
+    localparam real SETTLED_V = 1.0e-6;  // refresh stops this close to the target
+    localparam real TIME_EPS = 1.0e-3;   // ns, below the 1 ps precision
+    localparam int  RAIL_POINTS = 2048;
 
-    typedef enum {OFF, PRECHARGE, RUNNING} state_t;
+    typedef enum {OFF, PRECHARGE, BIASING, RUNNING} state_t;
+    typedef enum {HOLD, PULL, REPLAY} motion_t;
 
-    state_t state;
-    real    pre_fall_ns = -1.0e9;
-    real    vin_sampled = 0.0;
-    real    e_reset = 0.0;       // sum's error when the feedback switch opened
-    real    a;
-    real    beta;
-    real    target;
-    real    tau_ns;
-    real    rate;                // V per ns
+    // SUPPLY AND TIMING CHECKS
+    // Misuse is reported and the model carries on, so that a chip simulation shows every case.
+    function automatic void check_supply();
+        if (vdda - vssa < 1.62 - 1.0e-9 || vdda - vssa > 1.98 + 1.0e-9)
+            $error("frostamp_model: supply %0.3f V outside 1.62 to 1.98 V", vdda - vssa);
+    endfunction
 
-    initial out = 0.0;
+    initial #0 check_supply();
+
+    always @(vdda, vssa)
+        check_supply();
+
+    always @(phi1, phi2)
+        #0 if (phi1 === 1'b1 && phi2 === 1'b1)
+            $error("frostamp_model: phi1 and phi2 high together");
+
+    always @(pd)
+        if (phi1e === 1'b0)
+            $error("frostamp_model: pd moved while phi1e is low");
+
+    always @(pre)
+        if (phi1e === 1'b0)
+            $error("frostamp_model: pre moved while phi1e is low");
+
+    // PRECHARGE RESPONSE FROM EACH RAIL
+    // Output from pd's fall with the phases in reset and pre high, one table a rail, on a
+    // uniform time grid.
+    real rail_low [0:RAIL_POINTS-1];
+    real rail_high[0:RAIL_POINTS-1];
+    int  rail_count = 0;
+    real rail_step_ns = 1.0;
+
+    initial if (rail_file != "") begin : read_rails
+        integer file;
+        int     count_low, count_high;
+        string  name;
+        real    when, level;
+
+        file = $fopen(rail_file, "r");
+        if (file == 0)
+            $fatal(1, "frostamp_model: cannot open %0s", rail_file);
+        count_low = 0;
+        count_high = 0;
+        while ($fscanf(file, "%s %f %f\n", name, when, level) == 3) begin
+            if (name == "low" && count_low < RAIL_POINTS) begin
+                if (count_low == 1)
+                    rail_step_ns = when;
+                rail_low[count_low] = level;
+                count_low++;
+            end else if (name == "high" && count_high < RAIL_POINTS) begin
+                rail_high[count_high] = level;
+                count_high++;
+            end
+        end
+        $fclose(file);
+        if (count_low != count_high || count_low < 2)
+            $fatal(1, "frostamp_model: %0s holds %0d and %0d points", rail_file, count_low, count_high);
+        rail_count = count_low;
+    end
+
+    function automatic real rail_at(input bit high, input real when_ns);
+        real position;
+        int  index;
+
+        position = when_ns / rail_step_ns;
+        if (position <= 0.0)
+            return high ? rail_high[0] : rail_low[0];
+        index = $rtoi(position);
+        if (index >= rail_count - 1)
+            return high ? rail_high[rail_count - 1] : rail_low[rail_count - 1];
+        position = position - index;
+        return high ? rail_high[index] + position * (rail_high[index + 1] - rail_high[index])
+                    : rail_low[index] + position * (rail_low[index + 1] - rail_low[index]);
+    endfunction
+
+    // Time on a rail's table where it first reaches level, 0 for a level at or beyond its rail.
+    function automatic real rail_time(input bit high, input real level);
+        real previous, level_here;
+
+        for (int index = 0; index < rail_count; index++) begin
+            level_here = high ? rail_high[index] : rail_low[index];
+            if (high ? level_here <= level : level_here >= level) begin
+                if (index == 0)
+                    return 0.0;
+                previous = high ? rail_high[index - 1] : rail_low[index - 1];
+                return rail_step_ns * (index - 1 + (level - previous) / (level_here - previous));
+            end
+        end
+        return rail_step_ns * (rail_count - 1);
+    endfunction
 
     // STATE
+    real    pd_fall_ns = 0.0;
+    real    pre_rise_ns = -1.0;   // pre's rise, or pd's fall if pre was already high
+    real    bias_up_ns = 0.0;
+    bit     precharged = 1'b0;
+    state_t state = OFF;
+
+    always @(negedge pd) begin
+        pd_fall_ns = $realtime;
+        pre_rise_ns = pre === 1'b1 ? $realtime : -1.0;
+        precharged = 1'b0;
+        if (pre !== 1'b1)
+            start_bias_timer();
+    end
+
+    always @(posedge pre)
+        pre_rise_ns = $realtime;
+
     always @(negedge pre)
-        pre_fall_ns = $realtime;
+        if (pd === 1'b0) begin
+            precharged = pre_rise_ns >= 0.0 && $realtime - pre_rise_ns >= precharge_ns - TIME_EPS;
+            start_bias_timer();
+        end
+
+    // A pre that never ran its full count leaves the bias to start up on its own.
+    task automatic start_bias_timer();
+        real wait_ns;
+
+        wait_ns = precharged ? t_bias_ns : t_bias_cold_ns;
+        bias_up_ns = $realtime + wait_ns;
+        fork
+            begin
+                #(wait_ns);
+                update();
+            end
+        join_none
+    endtask
 
     function automatic state_t state_now();
-        if (pd)
+        if (pd !== 1'b0)
             return OFF;
-        if (pre || $realtime < pre_fall_ns + t_bias_ns)
+        if (pre === 1'b1)
             return PRECHARGE;
+        if ($realtime < bias_up_ns - TIME_EPS)
+            return precharged ? PRECHARGE : BIASING;
         return RUNNING;
     endfunction
 
     // SAMPLES
-    always @(negedge phi1e)
-        e_reset = out - (vcm + vos_v);
+    real plate_sampled = 0.0;  // bottom plate when phi1e fell
+    real sum_sampled = 0.0;    // sum, then equal to out
 
-    always @(negedge phi1)
-        vin_sampled = vin;
+    always @(negedge phi1e) begin
+        plate_sampled = phi1 === 1'b1 ? vin : vcm;
+        sum_sampled = out;
+    end
+
+    // SEGMENT
+    // The output follows one closed-form segment from each event to the next: a pull towards
+    // a target at rate (target - out)/tau clamped to the slew rate, or a replay of a rail's table.
+    motion_t motion = HOLD;
+    real     start_ns = 0.0;
+    real     start_v = 0.0;
+    real     target = 0.0;
+    real     tau_ns = 1.0;
+    real     slew = 1.0;          // V per ns
+    real     replay_from_ns = 0.0;
+    bit      replay_high = 1'b0;
+    bit      moving = 1'b0;
+    int      segment_key = -1;
+
+    function automatic real segment_value(input real now_ns);
+        real elapsed, error, linear, ramp_ns;
+
+        elapsed = now_ns - start_ns;
+        case (motion)
+            HOLD:
+                return start_v;
+            REPLAY:
+                return rail_at(replay_high, replay_from_ns + elapsed);
+            default: begin
+                error = target - start_v;
+                linear = slew * tau_ns;
+                if (error > linear || error < -linear) begin
+                    ramp_ns = ((error > 0.0 ? error : -error) - linear) / slew;
+                    if (elapsed < ramp_ns)
+                        return start_v + (error > 0.0 ? slew : -slew) * elapsed;
+                    return target - (error > 0.0 ? linear : -linear) * $exp(-(elapsed - ramp_ns) / tau_ns);
+                end
+                return target - error * $exp(-elapsed / tau_ns);
+            end
+        endcase
+    endfunction
+
+    function automatic bit segment_done(input real now_ns);
+        real error;
+
+        case (motion)
+            HOLD:
+                return 1'b1;
+            REPLAY:
+                return replay_from_ns + now_ns - start_ns >= rail_step_ns * (rail_count - 1);
+            default: begin
+                error = target - segment_value(now_ns);
+                return error < SETTLED_V && error > -SETTLED_V;
+            end
+        endcase
+    endfunction
+
+    function automatic real clamped(input real level);
+        if (level > vdda)
+            return vdda;
+        if (level < vssa)
+            return vssa;
+        return level;
+    endfunction
+
+    // Amplification target from the charge frozen on sum, for the state's gain and offset.
+    function automatic real amplification_target(input real gain, input real offset);
+        real plate;
+
+        plate = phi1 === 1'b1 ? vin : vcm;
+        return vcm + (offset - GAIN * (plate - plate_sampled) - GAIN * (sum_sampled - vcm - offset))
+                     / (1.0 + 1.0 / (gain * BETA_AMP));
+    endfunction
+
+    task automatic pull(input real to, input real tau_rise, input real tau_fall, input real rise, input real fall);
+        motion = PULL;
+        target = to;
+        tau_ns = to >= start_v ? tau_rise : tau_fall;
+        slew = to >= start_v ? rise : fall;
+    endtask
+
+    // Replay the rail's table from where it first reaches the output, or pull towards the
+    // precharge point from between the two tables' ends.
+    task automatic replay_or_pull(input real tau);
+        if (rail_count > 0 && start_v <= rail_low[rail_count - 1]) begin
+            motion = REPLAY;
+            replay_high = 1'b0;
+            replay_from_ns = rail_time(1'b0, start_v);
+        end else if (rail_count > 0 && start_v >= rail_high[rail_count - 1]) begin
+            motion = REPLAY;
+            replay_high = 1'b1;
+            replay_from_ns = rail_time(1'b1, start_v);
+        end else
+            pull(vcm + vos_pre_v, tau, tau, SLEW_RISE, SLEW_FALL);
+    endtask
+
+    task automatic update();
+        state_t now_state;
+        int     phases, key;
+
+        now_state = state_now();
+        phases = {phi1e === 1'b1, phi1 === 1'b1, phi2 === 1'b1};
+        key = int'(now_state) * 8 + phases;
+        if (key == segment_key)
+            return;
+
+        start_v = (state == OFF || motion == HOLD) ? out : clamped(segment_value($realtime));
+        start_ns = $realtime;
+        state = now_state;
+        segment_key = key;
+        motion = HOLD;
+        if (phases != 0) begin
+            case (state)
+                PRECHARGE:
+                    if (phi1e === 1'b1)
+                        replay_or_pull(1.0e9 / (2.0 * PI * gb_pre_hz));
+                    else
+                        pull(amplification_target(a_pre, vos_pre_v), TAU_PRE_AMP, TAU_PRE_AMP, SLEW_RISE, SLEW_FALL);
+                RUNNING:
+                    if (phi1e === 1'b1)
+                        pull(vcm + vos_v, TAU_RESET_RISE, TAU_RESET_FALL, RESET_RISE, RESET_FALL);
+                    else
+                        pull(amplification_target(a0, vos_v), TAU_AMP, TAU_AMP, SLEW_RISE, SLEW_FALL);
+                default:
+                    ;
+            endcase
+        end
+        out = start_v;
+        moving = motion != HOLD;
+    endtask
+
+    always @(pd, pre, phi1e, phi1, phi2)
+        #0 update();
+
+    // A new input level restarts the segment, since the target follows it.
+    always @(vin, vcm) begin
+        segment_key = -1;
+        #0 update();
+    end
 
     // OUTPUT
-    // The output holds while pd is high, so the loop waits there.
-    always begin
-        wait (!pd);
-        #(step_ns);
-
-        state = state_now();
-        a = (state == RUNNING) ? a0 : a_pre;
-        if (phi1e) begin
-            beta = 1.0;
-            target = vcm + vos_v;
-        end else begin
-            beta = BETA_AMP;
-            target = vcm + (vos_v + GAIN * (vin_sampled - vcm) - GAIN * e_reset) / (1.0 + 1.0 / (a * beta));
-        end
-
-        // move except in power-down and between the phases
-        if (state != OFF && (phi1e || phi2)) begin
-            tau_ns = 1.0e9 / (2.0 * PI * beta * gb_hz);
-            rate = (target - out) / tau_ns;
-            if (rate > SLEW_V_PER_NS)
-                rate = SLEW_V_PER_NS;
-            else if (rate < -SLEW_V_PER_NS)
-                rate = -SLEW_V_PER_NS;
-            out = out + rate * step_ns;
-            if (out > vdda)
-                out = vdda;
-            else if (out < vssa)
-                out = vssa;
+    initial begin
+        out = 0.0;
+        forever begin
+            wait (moving);
+            while (moving) begin
+                out = clamped(segment_value($realtime));
+                if (segment_done($realtime))
+                    moving = 1'b0;
+                else
+                    #(step_ns);
+            end
         end
     end
 

@@ -284,17 +284,18 @@ def pulse(time, intervals):
 
 def test_wake_time_of_both_wakes(tmp_path):
     wake_record(tmp_path / "wake.txt", 1.31, 1.5e-6)
-    wakes = model_bench.wake_times(str(tmp_path / "wake.txt"))
+    wakes, unsettled = model_bench.wake_times(str(tmp_path / "wake.txt"))
+    assert unsettled == []
     assert [wakes[drift]["release"] for drift in wake_post.DRIFTS] == pytest.approx([3e-6, 14e-6], abs=1e-9)
     assert [wakes[drift]["wake"] for drift in wake_post.DRIFTS] == pytest.approx([1.5e-6, 1.5e-6], abs=2e-9)
     assert [wakes[drift]["pre"] for drift in wake_post.DRIFTS] == pytest.approx([200e-9, 200e-9], abs=2e-9)
     assert [wakes[drift]["ready"] for drift in wake_post.DRIFTS] == pytest.approx([500e-9, 500e-9], abs=2e-9)
 
 
-def test_wake_that_never_settles_gives_no_time(tmp_path):
+def test_wake_that_never_settles_is_named(tmp_path):
     wake_record(tmp_path / "wake.txt", 1.31, 5e-6)
-    with pytest.raises(measure.MeasureError):
-        model_bench.wake_times(str(tmp_path / "wake.txt"))
+    _, unsettled = model_bench.wake_times(str(tmp_path / "wake.txt"))
+    assert unsettled == list(wake_post.DRIFTS)
 
 
 def test_wake_time_needs_its_columns(tmp_path):
@@ -334,10 +335,10 @@ def model_run(folder, **changes):
     return report, measure.read_wrdata(os.path.join(folder, "model.txt"), wake_post.COLUMNS)
 
 
-def expected_target(a):
+def expected_target(a, vos=PARAMETERS["vos_v"]):
     beta = PARAMETERS["cf_pf"] / (PARAMETERS["cf_pf"] + PARAMETERS["cs_pf"] + PARAMETERS["cin_pf"])
     gain = PARAMETERS["cs_pf"] / PARAMETERS["cf_pf"]
-    deviation = PARAMETERS["vos_v"] + gain * (1.0 - 0.9)
+    deviation = vos + gain * (1.0 - 0.9)
     return 0.9 + deviation / (1 + 1 / (a * beta)), beta
 
 
@@ -352,7 +353,7 @@ def test_model_wake_follows_slew_and_time_constant(tmp_path, slew):
     else:
         settling = tau * math.log(step / measure.SETTLE_BAND)
     starts = measure.edges(run["time"], run["v(phi2)"], rising=True)
-    wakes = model_bench.wake_times(str(tmp_path / "model.txt"))
+    wakes, _ = model_bench.wake_times(str(tmp_path / "model.txt"))
     assert [wakes[drift]["release"] * 1e9 for drift in wake_post.DRIFTS] == pytest.approx(report["pd_fall_ns"][1:],
                                                                                            abs=1)
     for times in wakes.values():
@@ -362,8 +363,8 @@ def test_model_wake_follows_slew_and_time_constant(tmp_path, slew):
 
 
 def test_model_holds_the_precharge_gain_until_the_bias_is_up(tmp_path):
-    _, run = model_run(tmp_path, t_bias_ns=50000.0)
-    target, _ = expected_target(PARAMETERS["a_pre"])
+    _, run = model_run(tmp_path, t_bias_ns=50000.0, vos_pre_v=-20e-3)
+    target, _ = expected_target(PARAMETERS["a_pre"], vos=-20e-3)
     end = measure.edges(run["time"], run["v(phi2)"], rising=False)[-1]
     assert measure.final_value(run["time"], run["v(out)"], end) == pytest.approx(target, abs=0.1e-3)
 
