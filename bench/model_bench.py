@@ -273,11 +273,26 @@ def release_figures(folder, bias_ns):
 
 
 # WAKE TIMES
+def wake_events(run_):
+    """Release, wake-up time, final value and pre's and ready's delays of each measured wake, as
+    the wake testbench takes them. pre may fall with pd here, as it does under a sequencer fault."""
+    time = run_["time"]
+    pre_falls = edges(time, run_["v(pre)"], rising=False)
+    readies = edges(time, run_["v(ready)"], rising=True)
+    events = {}
+    for drift, (release, end) in zip(wake_post.DRIFTS, wake_post.wakes(run_)):
+        wake, final = wake_post.wake_time(run_, release, end)
+        pre = wake_post.first_after(pre_falls, release - SEQUENCE_MATCH, end, "pre release")
+        ready = wake_post.first_after(readies, release, end, "ready")
+        events[drift] = {"release": release, "wake": wake, "final": final, "ready": ready - release,
+                         "pre": pre - release}
+    return events
+
+
 def wake_times(path):
-    """Release, pre's and ready's delays and wake-up time of each measured wake, as the wake
-    testbench takes them, with the drifts whose wake never settles in its conversion."""
+    """Wake events of each measured wake, with the drifts whose wake never settles in its conversion."""
     run_ = read_wrdata(path, wake_post.COLUMNS)
-    events = wake_post.wake_events(run_)
+    events = wake_events(run_)
     conversion_ends = edges(run_["time"], run_["v(phi2)"], rising=False)
     unsettled = []
     for drift, event in events.items():
@@ -311,7 +326,7 @@ def part_times(path):
     starts = edges(time, run_["v(phi2)"], rising=True)
     ends = edges(time, run_["v(phi2)"], rising=False)
     parts = {}
-    for drift, event in wake_post.wake_events(run_).items():
+    for drift, event in wake_events(run_).items():
         release = event["release"]
         ready = release + event["ready"]
         reset = final_value(time, out, ready)
