@@ -1,5 +1,6 @@
 """Model bench: block runs give the real-number model its parameters, and the model's wake-up
-time is compared with the transistors' in the wake testbench's own deck."""
+time, reset recovery and amplification settling are compared with the transistors' in the wake
+testbench's own deck."""
 
 import os
 import re
@@ -436,8 +437,8 @@ def main():
               f"transistors {transistor_wakes[drift]['wake'] * 1e9:.1f} ns", file=sys.stderr)
     for side, unsettled in (("model", model_unsettled), ("transistors", transistor_unsettled)):
         if unsettled:
-            raise MeasureError(f"the {side}' {', '.join(unsettled)} wake never settles in its conversion, "
-                               "so there is no wake-up time to compare")
+            raise MeasureError(f"in the {side} the {' and '.join(unsettled)} wake never settles in its "
+                               "conversion, so there is no wake-up time to compare")
     error = compare(model_wakes, transistor_wakes)
     figures = {
         "wake_error_pct": worst(list(error.values()), key=lambda value: value),

@@ -2,36 +2,36 @@
 `timescale 1ns / 1ps
 
 module frostamp_model_tb #(
-    parameter real   gb_hz          = 15.8e6,
-    parameter real   slew_v_per_s      = 8.0e6,
-    parameter real   slew_fall_v_per_s = 0.0,
-    parameter real   a0             = 15000.0,
-    parameter real   a_pre          = 16.0,
-    parameter real   gb_pre_hz      = 3.3e6,
-    parameter real   vos_v          = 0.0,
-    parameter real   vos_pre_v      = 0.0,
-    parameter real   t_bias_ns      = 10.0,
-    parameter real   t_bias_cold_ns = 1000.0,
-    parameter real   precharge_ns   = 100.0,
-    parameter real   cs_pf          = 4.0,
-    parameter real   cf_pf          = 1.0,
-    parameter real   cin_pf         = 0.45,
-    parameter real   tau_amp_ns     = 0.0,
+    parameter real   gb_hz                   = 15.8e6,
+    parameter real   slew_v_per_s            = 8.0e6,
+    parameter real   slew_fall_v_per_s       = 0.0,
+    parameter real   a0                      = 15000.0,
+    parameter real   a_pre                   = 16.0,
+    parameter real   gb_pre_hz               = 3.3e6,
+    parameter real   vos_v                   = 0.0,
+    parameter real   vos_pre_v               = 0.0,
+    parameter real   t_bias_ns               = 10.0,
+    parameter real   t_bias_cold_ns          = 1000.0,
+    parameter real   precharge_ns            = 100.0,
+    parameter real   cs_pf                   = 4.0,
+    parameter real   cf_pf                   = 1.0,
+    parameter real   cin_pf                  = 0.45,
+    parameter real   tau_amp_ns              = 0.0,
     parameter real   slew_reset_rise_v_per_s = 0.0,
     parameter real   slew_reset_fall_v_per_s = 0.0,
-    parameter real   tau_reset_rise_ns = 0.0,
-    parameter real   tau_reset_fall_ns = 0.0,
-    parameter        rail_file      = "",
-    parameter real   clock_ns       = 20.0,
-    parameter real   clock_start_ns = 10.0,  // first rising edge of the free-running clock
-    parameter real   vdd_v          = 1.8,
-    parameter real   vin_v          = 1.0,
-    parameter real   vcm_v          = 0.9,
-    parameter real   sample_ns      = 1.0,   // waveform step, 0 for none
-    parameter string stimulus       = "model_stimulus.txt",
-    parameter string waveform       = "model.txt",
-    parameter string misuse         = "",    // supply, overlap, pd_moved or pre_moved
-    parameter int    pre_low        = 0      // pre held low at the model
+    parameter real   tau_reset_rise_ns       = 0.0,
+    parameter real   tau_reset_fall_ns       = 0.0,
+    parameter        rail_file               = "",
+    parameter real   clock_ns                = 20.0,
+    parameter real   clock_start_ns          = 10.0,  // first rising edge of the free-running clock
+    parameter real   vdd_v                   = 1.8,
+    parameter real   vin_v                   = 1.0,
+    parameter real   vcm_v                   = 0.9,
+    parameter real   sample_ns               = 1.0,  // waveform step, 0 for none
+    parameter string stimulus                = "model_stimulus.txt",
+    parameter string waveform                = "model.txt",
+    parameter string misuse                  = "",  // supply, overlap, pd_moved or pre_moved
+    parameter int    pre_low                 = 0  // pre held low at the model
 );
 
     logic clock_free = 1'b0;
@@ -72,26 +72,26 @@ module frostamp_model_tb #(
     );
 
     frostamp_model #(
-        .gb_hz            (gb_hz),
-        .slew_v_per_s     (slew_v_per_s),
-        .slew_fall_v_per_s(slew_fall_v_per_s),
-        .a0               (a0),
-        .a_pre            (a_pre),
-        .gb_pre_hz        (gb_pre_hz),
-        .vos_v            (vos_v),
-        .vos_pre_v        (vos_pre_v),
-        .t_bias_ns        (t_bias_ns),
-        .t_bias_cold_ns   (t_bias_cold_ns),
-        .precharge_ns     (precharge_ns),
-        .cs_pf            (cs_pf),
-        .cf_pf            (cf_pf),
-        .cin_pf           (cin_pf),
-        .tau_amp_ns       (tau_amp_ns),
-        .slew_reset_rise_v_per_s(slew_reset_rise_v_per_s),
-        .slew_reset_fall_v_per_s(slew_reset_fall_v_per_s),
-        .tau_reset_rise_ns(tau_reset_rise_ns),
-        .tau_reset_fall_ns(tau_reset_fall_ns),
-        .rail_file        (rail_file)
+        .gb_hz                   (gb_hz),
+        .slew_v_per_s            (slew_v_per_s),
+        .slew_fall_v_per_s       (slew_fall_v_per_s),
+        .a0                      (a0),
+        .a_pre                   (a_pre),
+        .gb_pre_hz               (gb_pre_hz),
+        .vos_v                   (vos_v),
+        .vos_pre_v               (vos_pre_v),
+        .t_bias_ns               (t_bias_ns),
+        .t_bias_cold_ns          (t_bias_cold_ns),
+        .precharge_ns            (precharge_ns),
+        .cs_pf                   (cs_pf),
+        .cf_pf                   (cf_pf),
+        .cin_pf                  (cin_pf),
+        .tau_amp_ns              (tau_amp_ns),
+        .slew_reset_rise_v_per_s (slew_reset_rise_v_per_s),
+        .slew_reset_fall_v_per_s (slew_reset_fall_v_per_s),
+        .tau_reset_rise_ns       (tau_reset_rise_ns),
+        .tau_reset_fall_ns       (tau_reset_fall_ns),
+        .rail_file               (rail_file)
     ) model (
         .vdda (vdda),
         .vssa (vssa),

@@ -2,27 +2,27 @@
 `timescale 1ns / 1ps
 
 module frostamp_model #(
-    parameter real   gb_hz             = 15.8e6,  // op-amp gain-bandwidth product, running
-    parameter real   slew_v_per_s      = 8.0e6,   // rising output
-    parameter real   slew_fall_v_per_s = 0.0,     // falling output, 0 for the rising rate
-    parameter real   a0                = 15000.0, // op-amp DC gain, running
-    parameter real   a_pre             = 16.0,    // op-amp DC gain while pre ties n1 and ng
-    parameter real   gb_pre_hz         = 3.3e6,
-    parameter real   vos_v             = 0.0,
-    parameter real   vos_pre_v         = 0.0,     // follower output less vcm in precharge
-    parameter real   t_bias_ns         = 10.0,    // later of pd's and pre's fall to the bias settled
-    parameter real   t_bias_cold_ns    = 1000.0,  // the same without a full precharge
-    parameter real   precharge_ns      = 100.0,   // PRE_CYCLES of a 20 ns clock
-    parameter real   cs_pf             = 4.0,
-    parameter real   cf_pf             = 1.0,
-    parameter real   cin_pf            = 0.45,    // op-amp input and the rest of sum
-    parameter real   tau_amp_ns        = 0.0,     // closed amplification network, 0 for 1/(2 pi beta GB)
-    parameter real   slew_reset_rise_v_per_s = 0.0,  // running reset network, 0 for the op-amp's
+    parameter real   gb_hz                   = 15.8e6,  // op-amp gain-bandwidth product, running
+    parameter real   slew_v_per_s            = 8.0e6,   // rising output
+    parameter real   slew_fall_v_per_s       = 0.0,     // falling output, 0 for the rising rate
+    parameter real   a0                      = 15000.0, // op-amp DC gain, running
+    parameter real   a_pre                   = 16.0,    // op-amp DC gain while pre ties n1 and ng
+    parameter real   gb_pre_hz               = 3.3e6,
+    parameter real   vos_v                   = 0.0,
+    parameter real   vos_pre_v               = 0.0,     // follower output less vcm in precharge
+    parameter real   t_bias_ns               = 10.0,    // later of pd's and pre's fall to the bias settled
+    parameter real   t_bias_cold_ns          = 1000.0,  // the same without a full precharge
+    parameter real   precharge_ns            = 100.0,   // PRE_CYCLES of a 20 ns clock
+    parameter real   cs_pf                   = 4.0,
+    parameter real   cf_pf                   = 1.0,
+    parameter real   cin_pf                  = 0.45,    // op-amp input and the rest of sum
+    parameter real   tau_amp_ns              = 0.0,     // closed amplification network, 0 for 1/(2 pi beta GB)
+    parameter real   slew_reset_rise_v_per_s = 0.0,     // running reset network, 0 for the op-amp's
     parameter real   slew_reset_fall_v_per_s = 0.0,
-    parameter real   tau_reset_rise_ns = 0.0,     // running reset network, 0 for 1/(2 pi GB)
-    parameter real   tau_reset_fall_ns = 0.0,
-    parameter        rail_file         = "",      // precharge response from each rail, "" for none
-    parameter real   step_ns           = 1.0      // output refresh while it moves
+    parameter real   tau_reset_rise_ns       = 0.0,     // running reset network, 0 for 1/(2 pi GB)
+    parameter real   tau_reset_fall_ns       = 0.0,
+    parameter        rail_file               = "",      // precharge response from each rail, "" for none
+    parameter real   step_ns                 = 1.0      // output refresh while it moves
 ) (
     input  real  vdda,
     input  real  vssa,
@@ -147,14 +147,12 @@ module frostamp_model #(
     endfunction
 
     // STATE
-    real    pd_fall_ns = 0.0;
     real    pre_rise_ns = -1.0;   // pre's rise, or pd's fall if pre was already high
     real    bias_up_ns = 0.0;
     bit     precharged = 1'b0;
     state_t state = OFF;
 
     always @(negedge pd) begin
-        pd_fall_ns = $realtime;
         pre_rise_ns = pre === 1'b1 ? $realtime : -1.0;
         precharged = 1'b0;
         if (pre !== 1'b1)
@@ -200,7 +198,7 @@ module frostamp_model #(
 
     always @(negedge phi1e) begin
         plate_sampled = phi1 === 1'b1 ? vin : vcm;
-        sum_sampled = out;
+        sum_sampled = level_now();
     end
 
     // SEGMENT
@@ -263,6 +261,13 @@ module frostamp_model #(
         return level;
     endfunction
 
+    // The port holds a forced level in power-down, and lags by up to step_ns while moving.
+    function automatic real level_now();
+        if (state == OFF || motion == HOLD)
+            return out;
+        return clamped(segment_value($realtime));
+    endfunction
+
     // Amplification target from the charge frozen on sum, for the state's gain and offset.
     function automatic real amplification_target(input real gain, input real offset);
         real plate;
@@ -304,7 +309,7 @@ module frostamp_model #(
         if (key == segment_key)
             return;
 
-        start_v = (state == OFF || motion == HOLD) ? out : clamped(segment_value($realtime));
+        start_v = level_now();
         start_ns = $realtime;
         state = now_state;
         segment_key = key;
