@@ -437,8 +437,9 @@ def main():
               f"transistors {transistor_wakes[drift]['wake'] * 1e9:.1f} ns", file=sys.stderr)
     for side, unsettled in (("model", model_unsettled), ("transistors", transistor_unsettled)):
         if unsettled:
-            raise MeasureError(f"in the {side} the {' and '.join(unsettled)} wake never settles in its "
-                               "conversion, so there is no wake-up time to compare")
+            verb = "wake never settles" if len(unsettled) == 1 else "wakes never settle"
+            raise MeasureError(f"in the {side} the {' and '.join(unsettled)} {verb} in the wake conversion, "
+                               "so there is no wake-up time to compare")
     error = compare(model_wakes, transistor_wakes)
     figures = {
         "wake_error_pct": worst(list(error.values()), key=lambda value: value),
