@@ -35,19 +35,6 @@ xdump sum phi1eq sum vdda sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9
 xwell_on sum well_on well_fb well_fb sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, for pA of sum leakage when off
 xwell_off well_fb well_off vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, the well node is light
 
-* ISOLATED P-WELLS AND DEEP N-WELL
-* The kit's diodes carry rs = 900e-12 ohm um2, so their series conductance is area/rs, about
-* 1e11 S for a real well, and ngspice's round-off then leaves microamps of false current on
-* the well node. Each junction is therefore given a token area of 1e-6 um2 and a perimeter
-* that holds the whole well (pw2dn: P + 1.02 A, ps2dn: P + 0.095 A, from the ratio cj/cjsw),
-* which keeps the capacitance within 10 percent. Wells are estimated from the device outlines
-* with taps and 1.5 um enclosure.
-xpw_s1 bottom vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=143     $ 100 um2, 41 um
-xpw_s2 bottom vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=118     $ 80 um2, 36 um
-xpw_s3 well_fb vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=130    $ 90 um2, 38 um
-xpw_dummy sum vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=93      $ 60 um2, 32 um
-xdnw vssa vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=181         $ 750 um2, 110 um
-
 * PHI1 DRIVERS
 * Driver sizes by hand, 0.25 to 0.35 ns a stage into the switch gates at ss_cold. Every driver
 * pfet is 0.35 um long, since phi1 and phi1e stay high through power-down.
