@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
-DRAWN := frostamp_opamp frostamp_bias
+DRAWN := frostamp_opamp frostamp_bias frostamp_sc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all check test signoff sim crossings mismatch sizing sizing-data layout layout-png flow seq-netlist seq-spice current-rate plots clean FORCE

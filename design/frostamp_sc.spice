@@ -7,6 +7,9 @@ xcs2 sum bottom sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xcs3 sum bottom sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xcs4 sum bottom sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xcf sum out sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+* The feedback switch's source and drain strips add about 14 fF across Cf in the extracted
+* cell, which would hold Cs/Cf 1.4% low. xtrim puts four times that from bottom to sum.
+xtrim sum bottom sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
 
 * SAMPLING SWITCH, PHI1
 xs1n vin phi1d bottom bottom sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  $ 3.3 kohm with xs1p at vin 1.0 V, ss_cold, by hand
@@ -26,7 +29,9 @@ xs3p sum phi1ep out vdda sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 
 * Their channels form just after the feedback switch opens and take back the charge that it
 * leaves on sum, which Cf would otherwise hold as an output offset (35 mV at tt without them).
 * The nmos dummy has its own p-well tied to sum, so that its threshold tracks the switch's.
-xdumn sum phi1ep sum sum sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ half of xs3n
+* xdumn is sized on the extracted cell, whose longer phase lines left the stage offset at
+* +3.3 mV (tt) with half of xs3n. 25.59 um puts it at +1.5 mV (ss_cold) and -1.5 mV (ff_hot).
+xdumn sum phi1ep sum sum sky130_fd_pr__nfet_01v8 W=25.59 L=0.15 nf=3 ad=4.9474 as=4.9474 pd=35.28 ps=35.28
 xdump sum phi1eq sum vdda sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ by hand, offset within 5 mV at four corners
 
 * FEEDBACK WELL SWITCHES
@@ -74,20 +79,5 @@ xnon2a well_off phi1en vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0
 xnon2b well_off well_on vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnop2a non2 phi1en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnop2b well_off well_on non2 vdda sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE AND PLATE LOADS
-cbottom bottom vssa 40f  $ four met3 plates and wiring
-cout out vssa 15f        $ Cf met3 plate and wiring
-csum sum vssa 5f         $ met4 wiring
-cvin vin vssa 3f
-cvcm vcm vssa 3f
-cwell well_fb vssa 2f
-cphi1d phi1d vssa 3f
-cphi1b phi1b vssa 3f
-cphi2d phi2d vssa 3f
-cphi2b phi2b vssa 3f
-cphi1en phi1en vssa 3f
-cphi1ep phi1ep vssa 3f
-cphi1eq phi1eq vssa 2f
 
 .ends frostamp_sc
