@@ -381,7 +381,7 @@ set strap_b 3.2
 set pstrap_a -8.8
 set pstrap_b -10.0
 # xdumn's fingers are shorter, so its strap sits higher, clear of the far gate row
-set x [column xdumn 3]
+set x [expr {[column xdumn 3] + 0.3}]
 set y [expr {$strap_a + 0.6}]
 strap xdumn $y [expr {[column xdumn 0] - 0.3}] [expr {[ring_edge xdumn 1] + 0.2}] {0 1 2 3}
 via via1 [ring_edge xdumn 1] $y
@@ -390,12 +390,14 @@ riser $x $y
 riser $x $pstrap_a
 vline metal4 $x $pstrap_a $y 0.6
 
-strap xs3n $strap_a [expr {[column xs3n 1] - 0.3}] [expr {[column xs3n 3] + 0.3}] {1 3}
-strap xs3p $pstrap_b [expr {[column xs3p 1] - 0.3}] [expr {[column xs3p 3] + 0.3}] {1 3}
-set x [column xs3n 1]
+# Each sum riser stands clear of the gate bars that it passes, so that sum crosses no phase
+# metal. xs3's is at the edge of its ring.
+set x [expr {[column xs3n 1] - 0.7}]
+strap xs3n $strap_a [expr {$x - 0.3}] [expr {[column xs3n 3] + 0.3}] {1 3}
+strap xs3p $pstrap_b [expr {$x - 0.3}] [expr {[column xs3p 3] + 0.3}] {1 3}
 riser $x $strap_a
 riser $x $pstrap_b
-vline metal4 $x $pstrap_b $strap_a 0.6
+vline metal4 $x $pstrap_b $strap_a 0.5
 
 set x [column xwell_on 1]
 set y [expr {[middle xwell_on] - 0.1}]
