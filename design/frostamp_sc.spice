@@ -29,8 +29,8 @@ xs3p sum phi1ep out vdda sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 
 * Their channels form just after the feedback switch opens and take back the charge that it
 * leaves on sum, which Cf would otherwise hold as an output offset (35 mV at tt without them).
 * The nmos dummy has its own p-well tied to sum, so that its threshold tracks the switch's.
-* xdumn is sized on the extracted cell, whose longer phase lines left the stage offset at
-* +3.3 mV (tt) with half of xs3n. 25.59 um puts it at +1.5 mV (ss_cold) and -1.5 mV (ff_hot).
+* xdumn is sized on the extracted cell, where half of xs3n left the stage offset at +3.3 mV
+* (tt). 25.59 um puts it at +1.5 mV (ss_cold) and -1.5 mV (ff_hot).
 xdumn sum phi1ep sum sum sky130_fd_pr__nfet_01v8 W=25.59 L=0.15 nf=3 ad=4.9474 as=4.9474 pd=35.28 ps=35.28
 xdump sum phi1eq sum vdda sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ by hand, offset within 5 mV at four corners
 
