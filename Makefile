@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
-DRAWN := frostamp_opamp frostamp_bias frostamp_wake frostamp_sc
+LEAVES := frostamp_opamp frostamp_bias frostamp_wake frostamp_sc
+DRAWN := $(LEAVES) frostamp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all check test signoff sim crossings mismatch sizing sizing-data layout layout-png flow seq-netlist seq-spice current-rate plots clean FORCE
@@ -29,10 +30,13 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl FORCE
 	rm -rf build/layout/$* $@
-	mkdir -p build/layout/$* build/gds
+	mkdir -p build/layout/$* build/gds build/lef
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
 		|| { tail -n 30 magic.log; exit 1; }
 	test -s $@ || { tail -n 30 build/layout/$*/magic.log; exit 1; }
+
+# the top level reads its leaves' GDS
+build/gds/frostamp.gds: $(LEAVES:%=build/gds/%.gds)
 
 # the layout plots in doc/
 layout-png: layout

@@ -34,7 +34,7 @@ xamp vdda vssa vcm sum outa vbn pd n1 ng frostamp_opamp
 xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 xsc vdda vssa vin vcm sum out phi1 phi1e phi2 frostamp_sc
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-xroutes vssa out vbn vbp frostamp_routes
+xroutes vssa out vbn vbp sum n1 ng frostamp_routes
 
 * PROBE
 Vmeas outa xa 0

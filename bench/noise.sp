@@ -34,7 +34,7 @@ xamp vdda vssa vcm sum out vbn pd n1 ng frostamp_opamp
 xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 xsc vdda vssa vin vcm sum out phi1 phi1e phi2 frostamp_sc
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-xroutes vssa out vbn vbp frostamp_routes
+xroutes vssa out vbn vbp sum n1 ng frostamp_routes
 
 * DC PATH FOR SUM
 * A noiseless 1 Gohm across Cf fixes the operating point; its pole at 160 Hz is below the band.

@@ -18,7 +18,8 @@ xbuf_pd pd_in vssa vssa vdda vdda pd sky130_fd_sc_hd__buf_2
 xbias vdda vssa pd vbn vbp frostamp_bias
 xamp vdda vssa inp out out vbn pd n1 ng frostamp_opamp
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-xroutes vssa out vbn vbp frostamp_routes
+* the inverting input is out here, so the sum route lands on it
+xroutes vssa out vbn vbp out n1 ng frostamp_routes
 
 .control
 set num_threads=1

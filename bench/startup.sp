@@ -22,7 +22,8 @@ vinp inps 0 0.9
 rinp inps inp 1k
 xamp vdda vssa inp out out vbn pd n1 ng frostamp_opamp
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-xroutes vssa out vbn vbp frostamp_routes
+* the inverting input is out here, so the sum route lands on it
+xroutes vssa out vbn vbp out n1 ng frostamp_routes
 vpre pre 0 0
 xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 

@@ -581,6 +581,31 @@ vline metal4 -96.0 $pfet_rail 56.3 0.6
 hline metal4 56.0 -96.3 77.3 0.6
 vline metal4 77.0 $rail 56.3 0.6
 
+# TOP-LEVEL PINS
+# Every port rises to a met5 pad, where the top level's routes land. from is the lowest
+# metal that the net has at the pad. The met3 under a phase pin stays west of the driver's
+# output line.
+proc top_pin {x y from} {
+    if {$from <= 1} {via via1 $x $y}
+    if {$from <= 2} {
+        via via2 $x $y
+        rectangle metal3 [expr {$x - 0.75}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    }
+    if {$from <= 3} {via via3 $x $y}
+    area [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    sky130::via4_draw
+}
+
+top_pin 40.0 $sum_y 4
+top_pin 44.0 $out_y 3
+top_pin 66.88 -4.0 3
+top_pin 71.7 -4.0 3
+foreach index {1 3 5} {
+    top_pin [stage_x $index] -2.5 2
+}
+top_pin 0.0 56.0 4
+top_pin 0.0 -44.0 1
+
 select top cell
 gds write ../../gds/frostamp_sc.gds
 quit -noprompt
