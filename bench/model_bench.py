@@ -43,6 +43,8 @@ class RunError(Exception):
 def build_deck(text, header, netlist, params=None):
     """A deck with the corner's header and cells included after its title line."""
     title, _, body = text.partition("\n")
+    # the netlist holds every listed cell, so the deck's own copies of them go
+    body = re.sub(r'^\.include "\$ROOT/design/[^"]*"\n', "", body, flags=re.MULTILINE)
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
     lines += [f".param {name}={value:.6g}" for name, value in (params or {}).items()]
     body = body.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ["PDK_ROOT"])

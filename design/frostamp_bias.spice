@@ -6,9 +6,9 @@ xmn1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=1
 * four unit fingers (K = 4), set by hand for about 65 mV across Rs
 xmn2 vbp vbn ns vssa sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * same size as the vbp diode for a 1:1 mirror, set by hand
-xmp1 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp1 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * vbp diode, 10/1 as every pfet mirror expects
-xmp2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * Rs about 6.7 kohm, trimmed by hand in simulation to 10.0 uA at tt
 xrs ns vssa vssa sky130_fd_pr__res_high_po w=0.69 l=13.3
 

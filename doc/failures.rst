@@ -108,6 +108,26 @@ vbp replica off by 8 mV
    The enable switches sat on the source side of the replica's current sinks and cut their
    gate-source voltage. They moved to the drain side.
 
+Cs/Cf low once drawn
+   The first drawn frostamp_sc gave a capacitor ratio of 3.944 at tt in its own AC testbench, and
+   the stage's gain of 3.941 missed gain_typical. The extraction puts the feedback switch's source
+   and drain strips across Cf, 59.1 fF from out to sum where 45.0 fF remained with those strips
+   cut out of a copy of the GDS. Thinner strips would have added resistance, so a 5.1 by 5.1 um MIM
+   (xtrim) from bottom to sum was added in the schematic and the layout. The ratio is 3.9994 at
+   tt, 4.0067 at ss_cold and 3.9910 at ff_hot (``signoff run signoff/frostamp_sc.toml``).
+
+Stage offset of 3.4 mV once drawn
+   With xdumn at half of xs3n, the extracted frostamp_sc gave vos_stage of +3.39 mV at tt and
+   +3.46 mV at ss_cold. Halving xdump moved it by only -0.5 mV. xdumn went to 25.59 um in three
+   8.53 um fingers, which still fit its well, and the settle testbench then gave +0.80 mV at tt,
+   +1.55 mV at ss_cold and -1.48 mV at ff_hot (``signoff sim`` with frostamp_sc extracted, the
+   other leaves as then drawn). The cause of the remaining corner spread was not isolated.
+
+vbn replica trimmed without hsa
+   The replica's resistor had been trimmed in plain ngspice to vbn within 1 mV at tt. Under
+   ngbehavior=hsa, which signoff uses, the same length gave a precharged vbn 5.7 mV above the
+   reference's. The resistor went from 22 to 24.4 um, found by a sweep with hsa set.
+
 Layout
 ------
 
@@ -121,6 +141,26 @@ Rings of unequal devices overlapped
    Abutting two rings of different heights, or offset from each other, put their contacts out of
    line and broke the licon and mcon spacing. Only identical devices abut. The reference's small
    pfets sit 0.6 um apart with a painted n-well joining their wells.
+
+Generator pitch at the minimum length
+   frostamp_sc's script first took the contacted pitch as L + 0.29 um, as in the op-amp. At
+   L = 0.15 um the kit's generator uses 0.48 um, with other ring heights and pad offsets, and with
+   more than one finger it alternates the gate contacts top and bottom even with topc or botc
+   cleared. Together these gave met1 errors and an out-to-sum short in LVS. The geometry
+   procedures follow the generator now, and the far row of gate contacts is joined round the
+   device's side on met2.
+
+Square ends on the top level's routes
+   The first top-level routes ended each straight segment at the centre of the corner, which left
+   a notch of half the width at every bend and failed the met5 width rule. Every segment now
+   extends by half its width. The pd and pre junctions at the west end sat 3 um apart on their
+   tracks, under the 1.6 um met5 spacing with their pads, so the pre track moved up by 1 um and the
+   wake network with it.
+
+Kit cells took the library's layout
+   In frostamp_top.toml a library-wide layout key also named build/gds/sky130_fd_sc_hd__buf_2.gds
+   and the other kit cells, and DRC and LVS stopped on the missing files. Each drawn cell now names
+   its own layout.
 
 Testbenches
 -----------
@@ -149,3 +189,16 @@ Wake aim missed with mismatch at ss_cold
    in 12 mismatch samples at ss_cold (426 ns), and one sample woke in 1102 ns. Ready moved to 460 ns. With 30 samples the
    wake still reads up to 1164.6 ns, over the aim of 1 us but far inside the 2 us row, and a later
    ready would cost the aim at the nominal corners.
+
+Model settling from the wrong drive
+   The closed amplification network's AC run first drove the op-amp input from its own ideal
+   source and read the closed-loop pole at 2.75 MHz at tt. Driven in series with the bottom plate,
+   so that the input shares vcm's 1 kohm as in the stage, it reads 2.94 MHz.
+
+Model recovery 23% short at ss_cold
+   With the precharge responses replayed from each rail, but the running reset pulled at the
+   op-amp's slew rate and 1/(2 pi GB), recovery after the drift to vdda read 158.5 ns against
+   205.1 ns for the transistors at ss_cold (-22.7%). The running reset now takes its slew rate and
+   time constant for each direction from the block run that releases pre at the sequencer's
+   delay, and every row is met (model testbench at the four corners, on the schematic of the
+   wake and switched-capacitor networks, at commit 886c684).

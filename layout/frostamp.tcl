@@ -159,8 +159,16 @@ wire metal4 [expr {$left_edge + 1}] $bottom_rail [expr {$left_edge + 1}] $vssa_r
 junction [expr {$left_edge + 1}] $bottom_rail
 junction [expr {$left_edge + 1}] $vssa_rail
 
-edge_port vdda metal5 [expr {$left_edge + 0.3}] $vdda_rail inout power
-edge_port vssa metal5 [expr {$left_edge + 0.3}] $vssa_rail inout ground
+# The supply labels cover their whole rails, because the LEF pin stops at the first via.
+proc rail_port {name y class use} {
+    area [expr {$::left_edge - 1.5}] [expr {$y - 1.5}] [expr {$::right_edge + 1.5}] [expr {$y + 1.5}]
+    label $name c metal5
+    port make
+    port class $class
+    port use $use
+}
+rail_port vdda $vdda_rail inout power
+rail_port vssa $vssa_rail inout ground
 
 # SUM
 # Up the side of frostamp_sc and across to the op-amp's inverting input, on met5 alone

@@ -1,5 +1,5 @@
 frostamp model: closed amplification network, bottom plate to output
-.include "$ROOT/design/frostamp.spice"
+.include "$ROOT/bench/routes.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * The phases are held in amplification, and the ac drive sits in series with the bottom plate's
 * path to vcm, so that the op-amp's input shares vcm's 1 kohm as in the stage. 1 Gohm across Cf
@@ -35,7 +35,7 @@ xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 xamp vdda vssa vcm sum out vbn pd n1 ng frostamp_opamp
 xsc vdda vssa vin bottom sum out phi1 phi1e phi2 frostamp_sc
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-xroutes vssa out vbn vbp frostamp_routes
+xroutes vssa out vbn vbp sum n1 ng frostamp_routes
 Rdc sum shift 1G noisy=0
 Vshift out shift {vshift}
 

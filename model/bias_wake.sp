@@ -1,5 +1,5 @@
 frostamp model: reference and wake network after a power-down release
-.include "$ROOT/design/frostamp.spice"
+.include "$ROOT/bench/routes.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * The op-amp follows 0.9 V on the next stage's load, so that vbn, n1 and ng carry their own
 * loads. The model bench sets tpre, pre's delay after pd, from the sequencer.
@@ -26,7 +26,7 @@ xbias vdda vssa pd vbn vbp frostamp_bias
 xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 xamp vdda vssa inp out out vbn pd n1 ng frostamp_opamp
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-xroutes vssa out vbn vbp frostamp_routes
+xroutes vssa out vbn vbp out n1 ng frostamp_routes
 
 .control
 set num_threads=1

@@ -1,5 +1,4 @@
 frostamp model: capacitors at sum in the amplification configuration
-.include "$ROOT/design/frostamp.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * sum is driven and out and vcm are held, so the current in vcm is Cs's, the current in out
 * is Cf's, and the rest of the current in sum charges sum's own parasitics.

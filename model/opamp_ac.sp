@@ -1,5 +1,5 @@
 frostamp model: op-amp open-loop gain, running and in precharge
-.include "$ROOT/design/frostamp.spice"
+.include "$ROOT/bench/routes.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * Unity feedback through 1 Gohm holds out at 0.9 V for the operating point, and 1 F on fb
 * opens the loop above 1e-10 Hz. vac drives inn alone, so its current is the input's.
@@ -24,7 +24,7 @@ xbias vdda vssa pd vbn vbp frostamp_bias
 xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 xamp vdda vssa inp inn out vbn pd n1 ng frostamp_opamp
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-xroutes vssa out vbn vbp frostamp_routes
+xroutes vssa out vbn vbp inn n1 ng frostamp_routes
 
 * DC FEEDBACK AND DRIVE
 Rfb out fb 1G noisy=0

@@ -1,5 +1,5 @@
 frostamp model: op-amp follower, offset and slew
-.include "$ROOT/design/frostamp.spice"
+.include "$ROOT/bench/routes.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * The input sits at 0.9 V for the offset, then steps by the output step of an amplification
 * phase, up and back down.
@@ -24,7 +24,7 @@ xbias vdda vssa pd vbn vbp frostamp_bias
 xwake vdda vssa pd pre vbn vbp n1 ng frostamp_wake
 xamp vdda vssa inp out out vbn pd n1 ng frostamp_opamp
 xload out vssa sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-xroutes vssa out vbn vbp frostamp_routes
+xroutes vssa out vbn vbp out n1 ng frostamp_routes
 
 .control
 set num_threads=1
