@@ -10,8 +10,8 @@ import sys
 import numpy as np
 
 import wake_post
-from measure import (MeasureError, edges, final_value, read_complex, read_point, read_wrdata, settle_time, value_at,
-                     worst)
+from measure import (SETTLE_BAND, MeasureError, edges, final_value, read_complex, read_point, read_wrdata,
+                     settle_time, value_at, worst)
 from model_deck import stimulus
 from model_extract import bias_time, capacitance, closed_loop_tau, open_loop, rail_table, recovery_tau, slew_rate
 
@@ -267,6 +267,10 @@ def release_figures(folder, bias_ns):
             raise MeasureError(f"reset_release_{rail}.txt: expected one fall of pre, found {len(falls)}")
         start = falls[0] + bias_ns * 1e-9
         final = final_value(time, out, time[-1])
+        # Where the precharge has left the output within the band by the time the bias is up
+        # (ss_hot from the high rail), the step is taken from pre's fall instead.
+        if (final - value_at(time, out, start)) * (1 if rising else -1) < 2 * SETTLE_BAND:
+            start = falls[0]
         slew = slew_rate(time, out, start, time[-1], rising)
         settle = settle_time(time, out, start, time[-1], final)
         step = final - value_at(time, out, start)

@@ -27,9 +27,11 @@ def slew_rate(time, signal, start, end, rising):
     if (step > 0) != rising or step == 0:
         raise MeasureError(f"the step goes {'down' if step < 0 else 'nowhere'} where it should go "
                            f"{'up' if rising else 'down'}")
-    inside = (time >= start) & (time <= end)
-    progress = (signal[inside] - initial) / step
-    window_time = time[inside]
+    # the window opens on the interpolated value at start, so that a step that moves fast
+    # against the time points still has its first crossing inside it
+    inside = (time > start) & (time <= end)
+    progress = np.concatenate(([0.0], (signal[inside] - initial) / step))
+    window_time = np.concatenate(([start], time[inside]))
     crossings = []
     for share in (SLEW_FROM, SLEW_TO):
         beyond = np.nonzero(progress >= share)[0]

@@ -256,7 +256,8 @@ def test_deck_keeps_its_title_and_gets_the_corner(monkeypatch):
     lines = model_bench.build_deck(DECK, "/run/header.spice", "/run/cells.spice", {"tpre": 2e-7}).splitlines()
     assert lines[:4] == ["frostamp wake: a short case", '.include "/run/header.spice"', '.include "/run/cells.spice"',
                          ".param tpre=2e-07"]
-    assert f'.include "{model_bench.ROOT}/design/frostamp.spice"' in lines
+    # the cells come from the listed netlist alone
+    assert not any("/design/" in line for line in lines)
     assert model_bench.written(DECK) == ["wake.txt"]
 
 
