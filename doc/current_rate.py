@@ -23,9 +23,14 @@ WAKE_PHASE_NS = 5.0   # wake changes this long after a clock edge
 START_NS = 1000.0     # first wake, after the sequencer's reset
 SLEEP_CYCLES = 6      # wake's fall to the next wake's rise, at the fastest rate
 VIN, VCM = 1.0, 0.9
-MODEL = {"gb_mhz": ("gb_hz", 1e6), "slew_v_per_us": ("slew_v_per_s", 1e6), "a0": ("a0", 1.0),
-         "a_pre": ("a_pre", 1.0), "vos_mv": ("vos_v", 1e-3), "t_bias_ns": ("t_bias_ns", 1.0),
-         "cs_pf": ("cs_pf", 1.0), "cf_pf": ("cf_pf", 1.0), "cin_pf": ("cin_pf", 1.0)}
+MODEL = {"gb_mhz": ("gb_hz", 1e6), "slew_rise_v_per_us": ("slew_v_per_s", 1e6),
+         "slew_fall_v_per_us": ("slew_fall_v_per_s", 1e6), "a0": ("a0", 1.0), "a_pre": ("a_pre", 1.0),
+         "gb_pre_mhz": ("gb_pre_hz", 1e6), "vos_mv": ("vos_v", 1e-3), "vos_pre_mv": ("vos_pre_v", 1e-3),
+         "t_bias_ns": ("t_bias_ns", 1.0), "t_bias_cold_ns": ("t_bias_cold_ns", 1.0), "cs_pf": ("cs_pf", 1.0),
+         "cf_pf": ("cf_pf", 1.0), "cin_pf": ("cin_pf", 1.0), "tau_amp_ns": ("tau_amp_ns", 1.0),
+         "slew_reset_rise_v_per_us": ("slew_reset_rise_v_per_s", 1e6),
+         "slew_reset_fall_v_per_us": ("slew_reset_fall_v_per_s", 1e6),
+         "tau_reset_rise_ns": ("tau_reset_rise_ns", 1.0), "tau_reset_fall_ns": ("tau_reset_fall_ns", 1.0)}
 
 # INPUTS
 def figures(path, names):
@@ -102,6 +107,7 @@ def plot(path, title, rates, currents, active_ua, lines):
 def main(model_run, idd_run, output, run_name):
     model = figures(os.path.join(model_run, "command.log"), list(MODEL) + ["ready_ns"])
     parameters = {name: model[figure] * scale for figure, (name, scale) in MODEL.items()}
+    parameters["rail_file"] = os.path.abspath(os.path.join(model_run, model_bench.RAILS))
     idd = figures(os.path.join(idd_run, "run.log"), ["active_ua", "pd_na"])
     wake_limit, settle_limit = limit("wake"), limit("settle")
 
