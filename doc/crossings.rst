@@ -24,11 +24,56 @@ The commands are ``make crossings`` (``signoff run crossings/crossings.toml``) a
 (``signoff run crossings/mismatch.toml``). The tables below were typed out from each run's
 ``spec/values.csv`` by ``doc/values_table.py``.
 
-Extracted cells
----------------
+Whole stage drawn
+-----------------
 
-``make crossings`` at commit f497e04, with the op-amp and the reference from their extracted
-layouts and the route estimates of the top level, ended in SIGNOFF PASS. Every row holds at every
+``signoff run crossings/crossings.toml`` at commit 46405d8, with every cell from its layout, the stage as the flat
+extraction of the drawn top level and the kit's standard cells from the kit's layouts, ended in
+SIGNOFF PASS. Every row holds at every crossing. The stretch noise row is over 300 uV at
+ff_hot_low and ss_hot_high. The stage's own offset (vos_stage, printed by the same settle runs; the
+row was added to the crossings after this run) was 1.357 mV at sf_cold, 1.037 at fs_cold, 0.977 at
+ff_cold, -1.442 at ff_hot_low, 0.612 at ss_hot_high, -1.096 at ff_hot_rc_high and 1.934 mV at
+ss_cold_rc_low, against 2 mV.
+
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+Row          Unit  sf_cold  fs_cold  ff_cold  ff_hot_low  ss_hot_high  ff_hot_rc_high  ss_cold_rc_low
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+settle       ns    355.0    373.3    328.8    352.3       325.3        441.0           268.3
+gain               3.998    3.999    3.991    3.995       3.998        4.006           3.988
+wake         ns    845.0    863.9    811.5    827.4       798.8        927.0           756.5
+idd_pd       nA    1.068    1.184    1.798    6.06        2.509        8.98            1.159
+pm_amp       deg   88.50    91.33    87.71    87.84       87.72        88.37           90.66
+pm_reset     deg   73.87    64.29    73.50    70.85       72.36        75.64           71.65
+vos_sys      mV    0.094    0.0554   0.0356   0.0523      0.035        0.0313          0.0687
+ref_startup  uA    8.086    8.086    8.649    10.65       11.83        9.642           10.11
+noise        uV    237.8    236.9    241.2    300.6       303.6        289.0           248.9
+gm_amp       dB    27.02    23.37    24.72    26.08       24.54        25.52           23.33
+gm_reset     dB    15.21    18.28    16.29    17.15       16.31        17.73           14.25
+===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
+
+``signoff run crossings/mismatch.toml`` at commit 46405d8 ended in SIGNOFF PASS. The worst of the 30 samples at ss_cold,
+against 472.4 ns of settling and 990.4 ns of wake without mismatch:
+
+========  ====  ======  ================  =======
+Row       Unit  Worst   Range             Limit
+========  ====  ======  ================  =======
+settle    ns    548.6   404.8 to 548.6    <= 1000
+wake      ns    1398.6  902.8 to 1398.6   <= 2000
+pm_amp    deg   90.04   90.04 to 93.01    >= 55
+pm_reset  deg   73.12   73.12 to 81.43    >= 45
+gm_amp    dB    21.93   21.93 to 26.58    >= 10
+gm_reset  dB    13.16   13.16 to 17.53    >= 10
+========  ====  ======  ================  =======
+
+17 of the 30 samples woke in more than 1 us. In the slowest (sample 12) the wake after the drift to
+vssa took 1398.6 ns against 1069.1 ns after the drift to vdda, so its reset phase was not settled
+when phi1e opened.
+
+Op-amp and reference extracted
+------------------------------
+
+Superseded by the section above, and kept for the record. ``make crossings`` at commit f497e04,
+with the op-amp and the reference from their extracted layouts and the route estimates of the top level, ended in SIGNOFF PASS. Every row holds at every
 crossing. The stretch noise row is over 300 uV at ff_hot_low and ss_hot_high.
 
 ===========  ====  =======  =======  =======  ==========  ===========  ==============  ==============
@@ -64,6 +109,7 @@ gm_reset  dB    12.98   12.98 to 17.26    >= 10
 Schematic, before the layout
 ----------------------------
 
+Superseded, and kept for the record.
 ``signoff run crossings/crossings.toml`` at commit 211421c, every cell from its schematic, ended in
 SIGNOFF PASS. Every row holds at every crossing. The stretch noise row is over 300 uV at ff_hot_low
 and ss_hot_high, as it is at ff_hot.
@@ -105,6 +151,7 @@ gm_reset  dB    12.97   12.97 to 17.74    >= 10
 Wake with the sequencer
 -----------------------
 
+Superseded by the section on the whole drawn stage, whose wake testbench holds the sequencer too.
 The wake testbench was rerun once the sequencer drove it through d_cosim (ready 460 ns after pd
 falls), at the crossings and with 30 mismatch samples at ss_cold, together with the model
 testbench at the crossings. These are ``signoff sim`` runs at commit e9ca754 with the extracted

@@ -2,12 +2,14 @@ frostamp datasheet
 ==================
 
 frostamp is a switched-capacitor gain-of-4 stage for the readout of a low-power sensor chip, in
-SKY130 at 1.8 V. It sleeps between samples with a few nanoamps of supply current, and wakes and
-settles to 0.1% of an 0.8 V output step within 1 us. Its op-amp is the two-stage Miller amplifier of
-"A system for the design of CMOS operational amplifiers" (section 2.2), sized by that paper's
-worst-case procedure. A wake sequencer in sky130_fd_sc_hd orders power-up, the precharge and the
-start of the conversions, and a real-number model in SystemVerilog stands in for the stage in chip
-simulations.
+SKY130 at 1.8 V. It wakes from power-down to an output within 0.8 mV of its final value in 714 to
+990 ns at the four sign-off corners (903 to 1399 ns in 30 fixed-seed mismatch samples at ss_cold),
+and settles an 0.8 V output step to 0.8 mV in at most 472 ns. Asleep it draws 9.0 nA at ff_hot
+with the sequencer's clock stopped, and 20.8 to 28.8 uA with the clock left running. Its op-amp is
+the two-stage Miller amplifier of "A system for the design of CMOS operational amplifiers"
+(section 2.2), sized by that paper's worst-case procedure. A wake sequencer in sky130_fd_sc_hd
+orders power-up, the precharge and the start of the conversions, and a real-number model in
+SystemVerilog stands in for the stage in chip simulations.
 
 The stage samples vin on Cs (4 pF) against the op-amp's own virtual ground while the op-amp sits in
 unity gain, and then moves the charge into Cf (1 pF) when the bottom plate of Cs is switched to
@@ -46,41 +48,65 @@ Miller capacitor, and the readout starts the phases once ready is high.
 Pins
 ----
 
+Every pin of frostamp is on the vdda domain. The logic inputs drive CMOS gates on vdda and expect
+full-swing levels. The testbenches drive them from the kit's sky130_fd_sc_hd__buf_2 on vdda, so
+the levels tested are that cell's, within a few millivolts of the rails. The capacitance is that of
+``bench/pins.sp`` at 1 MHz, with the stage awake in the reset phase (phi1 and phi1e high, phi2
+low), over the four corners (``signoff sim signoff/frostamp.toml pins`` at commit 46405d8, on the
+flat extraction of the drawn stage).
+
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 74
+   :widths: 12 10 48 30
 
    * - Pin
      - Direction
      - Function
+     - Capacitance
    * - vdda, vssa
      - supply
      - 1.62 to 1.98 V
+     -
    * - vin
      - input
      - signal, 0.8 to 1.0 V, sampled while phi1 is high
+     - 4.16 to 5.15 pF while sampling (Cs and the phi1 switch)
    * - vcm
      - input
      - common-mode reference, 0.9 V
+     - 252 to 270 fF
    * - out
      - output
      - 0.5 to 1.3 V into the next stage's 2 pF
-   * - phi1e, phi1, phi2
+     -
+   * - phi1e
      - input
-     - early sampling phase (feedback switch), sampling phase, amplification phase;
-       non-overlapping by at least 5 ns, phi1e opening first
+     - early sampling phase (the feedback switch); opens first
+     - 12.2 to 12.9 fF
+   * - phi1
+     - input
+     - sampling phase, Cs bottom plate to vin
+     - 14.1 to 15.5 fF
+   * - phi2
+     - input
+     - amplification phase, Cs bottom plate to vcm
+     - 24.7 to 25.2 fF
    * - pd
      - input
      - power-down, high
+     - 76.4 to 76.6 fF
    * - pre
      - input
      - precharge, high; acts only while pd is low
+     - 36.0 fF
    * - clk, rst_n, wake
      - input
      - of frostamp_seq: 50 MHz clock, asynchronous reset (low), wake request (high)
+     -
    * - ready
      - output
      - of frostamp_seq: the phases may start
+     -
 
 Operating conditions
 --------------------
@@ -114,6 +140,11 @@ Operating conditions
      - 0.9
      -
      - V
+   * - Source impedance of vin and of vcm, as tested
+     -
+     - 1
+     -
+     - kohm
    * - Load on out
      -
      - 2
@@ -124,68 +155,115 @@ Operating conditions
      - 50
      -
      - MHz
-   * - Amplification phase (phi2 high)
-     -
-     - 4
-     -
-     - us
 
-The testbenches drive every logic input of the stage through the kit's sky130_fd_sc_hd__buf_2 on
-vdda, and vin and vcm through 1 kohm.
+Every testbench feeds vin and vcm through 1 kohm from ideal sources, so the figures below hold for
+sources of that impedance or less. The load is the kit's cap_mim_m3_1 of 31.5 by 31.5 um.
 
-Wake sequence
--------------
+Timing
+------
 
 A rising wake reaches the sequencer's counter after its two-flip-flop synchroniser, and the next
 edge releases pd. pre falls PRE_CYCLES later and ready rises READY_CYCLES after pd, both counted in
-clock cycles. A falling wake clears ready on the next edge, and pd and pre rise one edge after that,
-also when wake falls during the count. The clock may stop while the stage sleeps. It must run from
-wake's rise until ready, and for six rising edges after wake falls. The sequencer needs four (two
-synchroniser stages, ready, pd), a fifth when wake's fall misses the first edge's setup time, and
-one is spare. The sequencer's testbench stops the clock on the sixth edge and checks the sleep state.
+clock cycles. The readout then opens phi1e, phi1 and closes phi2 in turn, and the first
+amplification phase ends with the output settled. A falling wake clears ready on the next edge, the
+phases return to their sleep state (phi2 low, then phi1 and phi1e high), and pd and pre rise one
+edge after ready, also when wake falls during the count.
+
+The clock may stop while the stage sleeps. It must run from wake's rise until ready, and for six
+rising edges after wake falls. The sequencer needs four (two synchroniser stages, ready, pd), a
+fifth when wake's fall misses the first edge's setup time, and one is spare. The sequencer's
+testbench stops the clock on the sixth edge and checks the sleep state.
+
+::
+
+    clk    _|~|_|~|_|~|_|~|_|~|_ ... _|~|_|~|_|~|_|~|_ ... _|~|_|~|_|~|_|~|_|~|_|~|_
+    wake   ___/~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~ ... ~~~~~~~\_______________________
+    pd     ~~~~~~~~~~~\_________ ... _________________ ... ___________________/~~~~~~~~~~~
+    pre    ~~~~~~~~~~~~~~~~~~~~~ ... \_______________ ... ___________________/~~~~~~~~~~~
+    ready  _____________________ ... _________/~~~~~~~ ... ~~~~~~~~~~~~~\_________________
+    phi1e  ~~~~~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~\_____ ... _____/~~~~~~~~~~~~~~~~~~~~~~~~~~
+    phi1   ~~~~~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~\___ ... ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    phi2   _____________________ ... _______________/~ ... ~\_____________________________
+                     |<- t_pre ->|
+                     |<----- t_ready ----->|
+                     |<------------ t_wake (out within 0.8 mV) ------>|
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
-   * - Event, from pd's fall
-     - Cycles
-     - Time at 50 MHz
-     - Parameter
-   * - pre falls
+   * - Interval
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - t_pre: pd's fall to pre's fall (PRE_CYCLES = 5)
+     -
+     - 100
+     -
+     - ns
+   * - t_ready: pd's fall to ready (READY_CYCLES = 23)
+     - 459.7
+     - 459.8
+     - 459.9
+     - ns
+   * - Between successive phase edges (phi1e, phi1, phi2 and back)
      - 5
-     - 100 ns
-     - PRE_CYCLES
-   * - ready rises
-     - 23
-     - 460 ns
-     - READY_CYCLES
-   * - phi1e falls (testbench phase generator)
-     - 23.5
-     - 470 ns
+     - 10
      -
-   * - phi2 rises (testbench phase generator)
-     - 24.5
-     - 490 ns
+     - ns
+   * - Amplification phase (phi2 high), for the settling row
+     - 1000
+     - 4000
      -
+     - ns
+   * - Reset phase between conversions (phi1e high)
+     - 1000
+     -
+     -
+     - ns
+   * - Phases in their sleep state before pd rises
+     - 10
+     -
+     -
+     - ns
+   * - t_wake: pd's fall to out within 0.8 mV of 1.3 V (limit 2000)
+     - 714.2
+     - 810.7
+     - 990.4
+     - ns
+   * - Settling from phi2's rise to 0.8 mV of the final value (limit 1000)
+     - 241.5
+     - 325.5
+     - 472.4
+     - ns
+   * - Clock after wake's fall
+     - 6 rising edges
+     -
+     -
+     -
+
+The intervals of the sequencer are clock cycles at 50 MHz; the measured t_ready is that of the
+wake testbench, whose clock edge and d_cosim bridges add a fraction of a nanosecond. The phase
+intervals are those that the testbenches apply: 5 ns between phases in the settle, idd, loop and
+noise testbenches, 10 ns (half a clock cycle) in the wake testbench, 4 us of amplification and
+1 us of reset in the settle testbench. The wake and settling figures are those of the
+electrical characteristics below.
 
 We placed ready from wake testbench runs at ss_cold, in which the output had drifted to vssa during
 the sleep and must first return to vcm in the reset phase. With pre held for 100 ns, sum settled
 within 0.1 mV of its reset value 400 ns after pd's fall at ss_cold and 406 ns at ss_hot, and
 within 356 to 426 ns in 12 fixed-seed mismatch samples at ss_cold. Ready at 460 ns opens phi1e
-at 470 ns, 44 ns after the slowest of these. A precharge of 200 ns, as first planned, delayed the
-return by about 80 ns (sum within 0.1 mV 480 ns after pd's fall at ss_cold), and one of 60 or
-80 ns gained no more than 10 ns. These were ``signoff sim`` runs of the wake testbench on scratch
-copies of the tree with the counts changed and sum saved, on the extracted op-amp and reference,
-outside CI; the mismatch samples had ready at 440 ns.
+at 470 ns, 44 ns after the slowest of these. These were ``signoff sim`` runs of the wake testbench
+at commit e9ca754, on scratch copies of the tree with the counts changed and sum saved, with the op-amp
+and reference extracted, outside CI.
 
-With ready at 460 ns, 30 mismatch samples at ss_cold woke in 870.6 to 1164.6 ns, and 7 of them
-took longer than 1 us. In the slowest the drift to vssa cost 102 ns more than the drift to vdda,
-against at most 53 ns in the others, so the margin of ready is used up there. The crossings of the
-specification's ranges (sf and fs at 1.62 V and -40 C, ff at 1.98 V and -40 C, ff at 1.62 V and
-85 C, ss at 1.98 V and 85 C, and the resistors and capacitors against the transistors at ff_hot
-and ss_cold) woke in 754.3 to 929.6 ns.
-Both runs are ``signoff sim`` at commit e9ca754, outside CI.
+With the whole stage drawn, 30 fixed-seed mismatch samples at ss_cold woke in 902.8 to 1398.6 ns,
+17 of them over 1 us and all within the 2000 ns row (``signoff run crossings/mismatch.toml`` at commit 46405d8). In the
+slowest (sample 12) the wake after the drift to vssa took 1398.6 ns against 1069.1 ns after the
+drift to vdda, so the reset phase there was not settled when phi1e opened, and the margin of ready
+is used up with mismatch at ss_cold. The crossings of the specification's ranges woke in 756.5 to
+927.0 ns (``signoff run crossings/crossings.toml`` at commit 46405d8).
 
 Electrical characteristics
 --------------------------
@@ -193,16 +271,16 @@ Electrical characteristics
 Min and max are taken over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high) and ff_hot (ff, 1.98 V, 85 C, low), and
 typ is tt. A figure given at fewer corners names them. Every figure comes from ``make signoff`` at
-commit e9ca754 unless the source says otherwise.
+commit 46405d8 unless the source says otherwise.
 
-Sources:
+Sources, in signoff's words:
 
-- extracted: the op-amp and the reference from their drawn layouts, extracted with wiring
-  capacitance only, beside the schematics of the wake network and the switched-capacitor network
-  with their estimated wire loads, and the estimates of the routes between the cells (55 fF on out,
-  10 fF on vbn, 5 fF on vbp).
-- schematic: transistor netlists without a layout (the sequencer's routed cells).
-- model: the real-number model with parameters from the model testbench's block runs.
+- met (configured netlists): every cell that the testbench holds is simulated from its layout,
+  extracted with wiring capacitance only. The stage is the flat extraction of the drawn top level,
+  its routes included, and the kit's standard cells (the buf_2 drivers, the sequencer's routed
+  cells) come from the kit's own layouts.
+- model: the real-number model, with parameters from the model testbench's block runs on the same
+  configured netlists.
 
 .. list-table::
    :header-rows: 1
@@ -217,157 +295,217 @@ Sources:
      - Source
    * - Settling to 0.8 mV of the final value (limit 1000)
      - 0.8 V output step, from phi2's rise
-     - 236.9
-     - 325.2
-     - 469.7
+     - 241.5
+     - 325.5
+     - 472.4
      - ns
-     - extracted
+     - met
    * - Wake, pd's fall to within 0.8 mV of the final 1.3 V (limit 2000)
      - vin 1.0 V, out at a rail during the sleep, worse of vssa and vdda
-     - 719.0
-     - 810.4
-     - 981.4
+     - 714.2
+     - 810.7
+     - 990.4
      - ns
-     - extracted, sequencer in d_cosim
-   * - Ready after pd's fall
-     - 50 MHz
-     - 459.9
-     - 459.9
-     - 459.9
-     - ns
-     - sequencer in d_cosim
-   * - Closed-loop gain
+     - met, sequencer in d_cosim
+   * - Closed-loop gain (limits 3.92 to 4.08, 3.96 to 4.04 at tt)
      - 0.8 V and 1.0 V inputs
-     - 3.995
-     - 3.995
-     - 4.002
+     - 3.987
+     - 3.997
+     - 4.004
      -
-     - extracted
-   * - Systematic input offset
-     - no mismatch
+     - met
+   * - Input offset of the stage, charge injection included (limit 2)
+     - (out - vcm)/gain - (vin - vcm), no mismatch
+     - -1.456
+     - 0.875
+     - 1.520
+     - mV
+     - met
+   * - Input offset sigma of the stage (limit 3)
+     - 30 fixed-seed mismatch samples, tt
+     -
+     - 0.334
+     -
+     - mV
+     - met
+   * - Systematic input offset of the op-amp (limit 2)
+     - unity gain at 0.9 V, no mismatch
      - 0.034
      - 0.041
      - 0.063
      - mV
-     - extracted
-   * - Input offset sigma
+     - met
+   * - Input offset sigma of the op-amp (limit 3)
      - 30 fixed-seed mismatch samples, tt
      -
-     - 1.144
+     - 0.875
      -
      - mV
-     - extracted
-   * - Output noise, integrated 1 kHz to 1 GHz
+     - met
+   * - Output noise, integrated 1 kHz to 1 GHz (stretch limit 300)
      - amplification phase, .noise estimate, no sampled kT/C
-     - 228.0
-     - 276.5
-     - 319.1
+     - 226.9
+     - 275.4
+     - 317.7
      - uV rms
-     - extracted
+     - missed at ff_hot
    * - Phase margin, amplification phase (limit 55)
      -
-     - 87.13
-     - 87.87
-     - 91.17
+     - 86.84
+     - 87.65
+     - 91.21
      - deg
-     - extracted
+     - met
    * - Phase margin, reset phase (limit 45)
      -
-     - 70.20
-     - 72.66
-     - 77.09
+     - 69.23
+     - 71.75
+     - 76.81
      - deg
-     - extracted
-   * - Gain margin, amplification phase
+     - met
+   * - Gain margin, amplification phase (own limit 10)
      -
-     - 24.26
-     - 24.95
-     - 26.02
+     - 24.33
+     - 25.08
+     - 26.14
      - dB
-     - extracted
-   * - Gain margin, reset phase
+     - met
+   * - Gain margin, reset phase (own limit 10)
      -
-     - 15.15
-     - 16.21
-     - 17.21
+     - 15.38
+     - 16.50
+     - 17.53
      - dB
-     - extracted
+     - met
    * - Loop crossover, amplification phase
      -
      - 2.17
-     - 2.88
+     - 2.87
      - 3.80
      - MHz
-     - extracted
+     - met
    * - Loop crossover, reset phase
      -
-     - 9.63
-     - 14.83
-     - 19.63
+     - 9.53
+     - 14.63
+     - 19.33
      - MHz
-     - extracted
+     - met
    * - Supply current, amplifying (limit 400 at tt)
      - averaged over a clock cycle; tt and ff_hot
      -
-     - 233.0
+     - 233.2
      - 321.6
      - uA
-     - extracted
+     - met
    * - Supply current, power-down (limit 300 at ff_hot)
      - pd and pre high, sequencer asleep with its clock stopped; tt and ff_hot
      -
-     - 1.50
-     - 9.04
+     - 1.53
+     - 8.97
      - nA
-     - extracted
-   * - Reference current after a slow supply ramp and a power-down release
+     - met
+   * - Reference current after a slow supply ramp and a power-down release (limit 1)
      -
      - 6.99
      - 10.02
      - 13.94
      - uA
-     - extracted
+     - met
    * - Reference restart from power-down
      -
-     - 8.5
-     - 11.3
-     - 20.7
+     - 9.1
+     - 12.0
+     - 21.9
      - ns
-     - extracted
-   * - Op-amp open-loop DC gain
-     - into 2 pF; tt, ss_cold, ff_hot
-     - 80.66
-     - 83.62
-     - 83.87
-     - dB
-     - extracted op-amp alone
+     - met
    * - Sequencer current, clock running, asleep
      - 50 MHz
-     - 11.5
-     - 13.6
-     - 17.0
+     - 20.85
+     - 24.05
+     - 28.76
      - uA
-     - schematic (run B)
+     - met (run B)
    * - Sequencer current, clock running, counting
      - 50 MHz
-     - 15.3
-     - 18.2
-     - 22.7
+     - 26.75
+     - 30.90
+     - 37.35
      - uA
-     - schematic (run B)
+     - met (run B)
    * - Model wake error against the transistors (limit 10)
      - worse of the two drifts
-     - 1.75
-     - 2.87
-     - 3.99
+     - 1.12
+     - 1.31
+     - 3.66
      - %
-     - model and extracted
+     - model (ss_hot: run C)
+   * - Model reset recovery error (own limit -10 to 10)
+     - pd's fall to 0.8 mV of the reset value, worse drift
+     - -1.38
+     - -1.38
+     - 6.31
+     - %
+     - model (ss_hot: run C)
+   * - Model amplification settling error (own limit -10 to 10)
+     - phi2's rise to 0.8 mV of the final value, worse drift
+     - -7.27
+     - 3.29
+     - 9.24
+     - %
+     - model (ss_hot: run C)
 
-The op-amp is 5550 um2 and the reference 1104 um2, both drawn, and the sequencer's 50 logic
-cells and 16 tap cells take 558 um2 of a 50 by 50 um block. Run B is ``signoff sim signoff/frostamp.toml seq_idd --corner tt,ss_cold,ss_hot,ff_hot`` at commit
-e9ca754, the testbench ``bench/seq_idd.sp`` (no row holds it). The sequencer's cells on vdda
-leak about 7.5 nA at ff_hot: the power-down current there was 1.94 nA without them (the second
-release's ``make signoff`` at commit 781d892).
+Each drawn cell also passes its own configuration of kind analog at tt, ss_cold and ff_hot, with
+zero DRC errors (Magic's full rules and the kit's KLayout deck) and an LVS match, in
+``signoff run`` of each at commit b52c3eb. The frostamp row is signoff/frostamp_top.toml's, from
+the settle testbench on the flat extraction:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 12 12 12 12
+
+   * - Cell
+     - Own row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - frostamp_opamp
+     - open-loop DC gain into 2 pF (dB)
+     - 83.62
+     - 80.66
+     - 83.87
+     - >= 60
+   * - frostamp_bias
+     - reference current (uA)
+     - 10.02
+     - 7.06
+     - 13.86
+     - 5 to 20
+   * - frostamp_sc
+     - Cs/Cf from an AC testbench
+     - 3.9989
+     - 4.0063
+     - 3.9905
+     - 3.98 to 4.02
+   * - frostamp_wake
+     - precharged vbn less the reference's (mV)
+     - -0.16
+     - 1.08
+     - -3.86
+     - -5 to 5
+   * - frostamp
+     - closed-loop gain of the whole drawn stage
+     - 3.997
+     - 4.004
+     - 3.987
+     - 3.92 to 4.08
+
+Run B is ``signoff sim signoff/frostamp.toml seq_idd --corner tt,ss_cold,ss_hot,ff_hot`` at
+commit b52c3eb, the testbench ``bench/seq_idd.sp`` (no row holds it). Run C is ``signoff sim
+signoff/frostamp.toml model --corner ss_hot`` at commit f6f4330, after the model testbench was
+mended to measure the reset release from pre's fall where the precharge has already done the step.
+At 46405d8 the model testbench gave no figure at ss_hot for that reason.
 
 Sequencer
 ---------
@@ -401,31 +539,49 @@ sets the setup slack below, and pd, pre and ready are given 10 ns of output dela
 
 The self-checking testbench (``bench/seq_tb.sv``) drives reset, wake, sleep, a wake that falls
 before pre falls and one that falls between pre and ready, wake again one cycle after sleep, wake
-pulses shorter than a cycle that straddle an edge or fall between edges, reset while awake, and a
-clock stopped while asleep. It checks the order and cycle counts of pd, pre and ready, that pre
-falls before ready rises, and the outputs after reset, once with the sequencer's own counts and
-once with PRE_CYCLES = 3 and READY_CYCLES = 7. Both runs give no failure and no unknown output.
+pulses shorter than a cycle that straddle an edge or fall between edges, reset while awake, a clock
+stopped while asleep, and a clock stopped on the sixth rising edge after wake falls, with ready high
+and during the count. It holds the documented counts (PRE_CYCLES 5, READY_CYCLES 23) and checks
+the order and cycle counts of pd, pre and ready against them, that pre falls before ready rises,
+and the outputs after reset, and it counts unknown outputs at every clock edge. seq_bench runs it
+three times: on the RTL with its own counts, on the RTL given PRE_CYCLES = 3 and READY_CYCLES = 7,
+and on the flow's routed netlist (``6_final.v``) under the kit's functional cell models with unit
+delays, rebuilt from scratch in its own folder. All three runs give no failure and no unknown
+output. The routed run shows the unknowns that the RTL's if/else hides, as the seq_reset_stopping
+fault does (Verification).
 
 Model
 -----
 
 ``model/frostamp_model.sv`` is a real-number model of wake-up, slew and settling. Its ports are
-those of frostamp, with vin, vcm and out as ``real``. It has three states: off while pd is high
-(the output holds), precharge while pre is high with the op-amp's gain reduced to A_pre, and
-running once t_bias has passed after pre's fall. In each phase the output moves towards its target
-at (target - out)/tau, limited to the slew rate, with tau = 1/(2 pi beta GB). The reset target is
-vcm + vos. The amplification target follows from charge conservation, with the reset error
-e_reset frozen on sum when phi1e falls::
+those of frostamp, with vdda, vssa, vin, vcm and out as ``real``. It has four states: off while pd
+is high (the output holds), precharge while pd is low and pre high, biasing until t_bias has passed
+after the later of pd's and pre's fall, and running. A pre that was high for less than PRE_CYCLES
+after pd fell takes the bias-up time of a block run with pre held low (t_bias_cold), as the
+transistors do under the seq_pre_with_pd fault. The output holds while no phase is high and moves
+whenever any phase is high, in closed-form segments that start at each event: a pull towards the
+target at (target - out)/tau limited to the slew rate, or, in the reset phase while pre is high, a
+replay of the precharge response of a block run from the nearer rail.
 
-    out = vcm + [vos + (Cs/Cf) (vin - vcm) - (Cs/Cf) e_reset] / (1 + 1/(A beta))
+The reset target is vcm + vos. In amplification the target follows from charge conservation, with
+v_bottom,1 the bottom plate's voltage sampled when phi1e falls, v_bottom,2 the plate's drive while
+phi1e is low (vin with phi1, vcm with phi2), and e_reset the error that phi1e freezes on sum::
 
-The model testbench (``bench/model_bench.py``) takes every parameter from block runs at the
-corner, never from a wake run: the bias and wake network after pd falls (t_bias, the time after
-pre's fall for vbn and vbp to stay within 1% of their final values), the op-amp's open-loop
-A0 and GB from an .ac run (GB as A0 times the -3 dB frequency), its gain A_pre with pre high, its
-slew rate (the slower edge of a unity-gain step) and offset, and the capacitor ratio from the
-netlist. It then runs the model in Icarus through the wake testbench's own sequence, and the
-transistor wake from the wake testbench's own deck, and compares the two wake times.
+    out = vcm + [vos - (Cs/Cf) (v_bottom,2 - v_bottom,1) - (Cs/Cf) e_reset] / (1 + 1/(A beta))
+
+with beta = Cf/(Cf + Cs + Cin) and A = A_pre or A0 by state, so a chopped conversion needs no
+case of its own. The amplification time constant is tau_amp from an AC run of the closed
+amplification network, which holds the second pole, and the running reset has its own slew rate
+and time constant for each direction, from block runs that release pre after a drift to each rail.
+Misuse is reported by ``$error`` and the model carries on: a supply outside 1.62 to 1.98 V, phi1
+and phi2 high together, and pd or pre moving while phi1e is low. Each case is run by
+``tests/test_model_states.py`` through ``bench/model_tb.sv``.
+
+The model testbench (``bench/model_bench.py``) lists the four leaves and the drawn top level, so
+its transistor wake is the flat extraction that the wake row judges. It takes every parameter from
+block runs at the corner, never from a wake run, runs the model in Icarus through the wake
+testbench's own sequence, and compares the wake, the reset recovery and the amplification settling
+of model and transistors for each drift.
 
 .. list-table::
    :header-rows: 1
@@ -434,69 +590,295 @@ transistor wake from the wake testbench's own deck, and compares the two wake ti
    * - Parameter
      - tt
      - ss_cold
-     - ss_hot
+     - ss_hot (run C)
      - ff_hot
-   * - gb_hz (MHz)
+   * - gb_mhz, running
      - 15.84
-     - 11.82
+     - 11.81
      - 11.82
      - 21.17
-   * - slew_v_per_s (V/us)
-     - 7.92
-     - 4.65
-     - 6.87
-     - 12.08
+   * - gb_pre_mhz, pre high
+     - 2.94
+     - 0.79
+     - 2.27
+     - 5.18
+   * - slew_v_per_us
+     - 7.93
+     - 4.64
+     - 6.82
+     - 11.96
    * - a0
      - 15165
      - 11219
      - 11259
      - 15780
    * - a_pre
-     - 15.5
-     - 6.1
-     - 18.6
-     - 23.5
-   * - vos_v (mV)
+     - 14.5
+     - 4.4
+     - 17.7
+     - 22.5
+   * - vos_mv
      - -0.041
      - -0.063
      - -0.053
      - -0.034
-   * - t_bias_ns
-     - 6.8
-     - 6.4
-     - 9.5
-     - 7.4
-   * - cs_pf, cf_pf
-     - 4.00, 1.00
-     - 4.49, 1.12
-     - 4.49, 1.12
-     - 3.53, 0.88
-   * - Model wake (ns)
-     - 830.6
-     - 944.3
-     - 942.9
-     - 747.2
-   * - Transistor wake (ns)
-     - 810.4
-     - 981.4
-     - 945.8
-     - 719.0
-   * - wake_error_pct
-     - 2.87
-     - 3.77
-     - 1.75
-     - 3.98
+   * - t_bias_ns, t_bias_cold_ns
+     - 9.3, 49.1
+     - 12.4, 67.9
+     - 21.4, 219.1
+     - 10.5, 146.1
+   * - tau_amp_ns
+     - 52.7
+     - 74.8
+     - 71.4
+     - 39.3
+   * - cs_pf, cf_pf (with parasitics)
+     - 4.23, 1.06
+     - 4.73, 1.18
+     - 4.74, 1.18
+     - 3.76, 0.94
+   * - Reset recovery, drift to vssa, model / transistors (ns)
+     - 243.0 / 246.4
+     - 345.7 / 352.4
+     - 296.8 / 298.7
+     - 184.9 / 187.6
+   * - Reset recovery, drift to vdda, model / transistors (ns)
+     - 196.2 / 196.3
+     - 230.9 / 217.2
+     - 177.5 / 169.8
+     - 200.3 / 197.4
+   * - Settling from phi2, drift to vssa, model / transistors (ns)
+     - 327.8 / 320.8
+     - 464.1 / 500.5
+     - 444.0 / 453.0
+     - 244.4 / 224.3
+   * - Wake, model / transistors (ns)
+     - 817.8 / 810.7
+     - 959.5 / 990.4
+     - 934.0 / 942.8
+     - 734.4 / 714.2
+   * - wake_error_pct, recovery_error_pct, settling_error_pct
+     - 1.31, -1.38, 3.29
+     - 3.66, 6.31, -7.27
+     - 1.12, 4.49, 2.35
+     - 2.91, 1.48, 9.24
 
-The model uses one GB and slew rate in the precharge and running states. With pre high the
-op-amp's GB is much lower (3.3 MHz at tt), so the model's output already moves during the
-precharge, where the transistors' barely does, and then takes less time to return from a rail.
-A_pre is 6 to 24, well below the 130 first estimated, because the precharge ties the first stage's
-nodes hard.
+The settling error at ff_hot (9.24%) has the least margin. The AC time constant is 5 to 7% longer
+than the tail of the transistors' transient step, which is most of it.
+
+Under the seq_pre_with_pd fault, which releases pre with pd, neither model nor transistors settle
+within the 4490 ns of the wake conversion at ss_cold, after either drift, so the testbench gives
+no figure, as the fault should. After the drift to vssa the transistors' output is 0.9410 V at
+ready and 1.2059 V at the end of the wake conversion, the model's 0.8968 V and 1.3104 V. After the
+drift to vdda the transistors give 0.9000 V and 1.3049 V, the model 0.9429 V and 1.1408 V. The
+model is slow too, but for a different reason in each drift (``signoff sim signoff/frostamp.toml
+model --corner ss_cold`` on a copy of commit f6f4330 with the patch applied and its layouts built).
+
+Layout and views
+----------------
+
+Each drawn cell is one Magic Tcl script in ``layout/`` that places the kit's generated devices and
+wires them with straight segments. The top level places the four leaves and routes between them on
+met4 and met5: each leaf brings its ports up to met5 pads, the routes run on met4 in the channels
+around the op-amp and on met5 over the leaves, and vdda and vssa rails run along the top and
+bottom, joined at the edges. The routes add 29 fF to out, 22 fF to vbn, 27 fF to vbp, 11 fF to
+sum, 19 fF to vcm and 48 fF to pd, against the leaves' own extraction (tt). The testbenches that
+wire the leaves themselves (loop, noise, offset, startup and the model's block runs) take the
+first five from ``bench/routes.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 18 16 32
+
+   * - Cell
+     - Outline (um)
+     - Area (um2)
+     - Devices
+     - Matching
+   * - frostamp_opamp
+     - 95.9 by 57.9
+     - 5592
+     - 16 (136 extracted)
+     - M1/M2 ABBA over BAAB with dummies, M3/M4 ABBA with dummies
+   * - frostamp_bias
+     - 48.5 by 22.8
+     - 1104
+     - 16 (25)
+     - MN2's units around MN1 with dummies, MP1/MP2 interdigitated
+   * - frostamp_wake
+     - 82.8 by 30.4
+     - 2573
+     - 24 (73)
+     - replicas on the fingers of the devices they copy
+   * - frostamp_sc
+     - 173.6 by 108.6
+     - 18978
+     - 40 (68)
+     - 3x3 MIM array, Cf in the centre, Cs around it, dummy corners
+   * - frostamp
+     - 304.0 by 180.1
+     - 54750
+     - 96 (302)
+     - the four leaves
+
+Devices count the schematic's devices and, in brackets, the extracted ones, where every finger is
+a device. Every cell has zero DRC errors in Magic's full rules and the kit's KLayout deck, and an
+LVS match (``signoff run`` of each configuration at commit b52c3eb). The areas are signoff's.
+
+The LEF abstract ``build/lef/frostamp.lef`` (CLASS BLOCK) gives an outline of 304.0 by 180.1 um
+with its origin 225.5 um from the west edge and 63.6 um from the south edge, and these pins, in the
+cell's own coordinates (um); all other metal up to met5 is an obstruction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Pin
+     - Layer
+     - Edge
+     - Shape
+   * - vdda
+     - met5
+     - north
+     - rail from x -225.5 to 78.5 at y 108.5 to 111.5
+   * - vssa
+     - met5
+     - north
+     - rail from x -225.5 to 78.5 at y 113.5 to 116.5
+   * - pd, pre
+     - met5
+     - west
+     - from x -224.8, at y 71 and 75
+   * - phi1, phi2, phi1e
+     - met5
+     - west
+     - from x -224.8, at y -2.2, -8.0 and -14.0
+   * - out
+     - met5
+     - east
+     - to x 77.8, at y 40
+   * - vin, vcm
+     - met4
+     - south
+     - from y -63.6, at x -45.8 and 4.0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 30 14
+
+   * - View
+     - File
+     - Made by
+     - Status
+   * - Schematics
+     - ``design/*.spice``
+     - hand-written, one subcircuit a block
+     - committed
+   * - Sequencer cells
+     - ``design/frostamp_seq.spice``
+     - ``make seq-spice`` from the routed sequencer
+     - committed, generated
+   * - Sequencer RTL
+     - ``rtl/frostamp_seq.sv``
+     - hand-written
+     - committed
+   * - Layout
+     - ``build/gds/CELL.gds``
+     - ``make layout`` from ``layout/CELL.tcl``
+     - built, never committed
+   * - LEF abstract
+     - ``build/lef/frostamp.lef``
+     - ``make layout``, Magic's ``lef write``
+     - built, never committed
+   * - Routed sequencer
+     - ``build/flow/``
+     - ``make flow``
+     - built, never committed
+   * - Extracted netlists
+     - in signoff's run folders
+     - signoff (Magic, wiring capacitance only)
+     - built
+   * - Real-number model
+     - ``model/frostamp_model.sv``
+     - hand-written, parameters from the model testbench
+     - committed
+   * - Liberty
+     -
+     -
+     - not delivered
+
+Verification
+------------
+
+``make check`` runs the unit tests, builds the layouts and the sequencer's netlist, and runs every
+configuration in ``signoff/``: the stage's rows at the four corners (``signoff/frostamp.toml``),
+and each drawn cell's own configuration of kind analog. signoff's fault check applies each planted
+fault in ``tests/faults/`` to a copy of the project, rebuilds what it names, and reruns the row
+that must catch it at every corner. The figures are those of ``make signoff`` at commit 46405d8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - mirror_ratio
+     - one unit of the first-stage mirror moved from M4 to M3, in the schematic and the layout
+     - vos_sys, 25.0 to 35.4 mV
+   * - layout_mirror_unit
+     - one unit of the reference's MN2 drawn as a second MN1
+     - LVS of frostamp_bias
+   * - seq_pre_with_pd
+     - the sequencer releases pre on the same edge as pd, so the precharge never acts
+     - seq_bench, 180 failures
+   * - seq_ready_short
+     - READY_CYCLES cut from 23 to 12, so ready rises 240 ns after pd
+     - seq_bench, 178 failures
+   * - seq_reset_stopping
+     - the reset branch no longer clears the sleep flag, which only the routed netlist shows
+     - seq_reset, 100 unknown outputs
+   * - wake_vbn_link
+     - the switch that joins the wake network's vbn replica to vbn takes the enable's complement,
+       in the schematic and the layout
+     - settle, 722 to 2147 ns
+
+Outside CI, ``make crossings`` and ``make mismatch`` run the crossings of the specification's
+ranges and 30 mismatch samples at ss_cold (``doc/crossings.rst``).
+
+Known limits
+------------
+
+- The stretch noise row is missed at ff_hot (317.7 uV against 300 uV) and at two crossings. The
+  input pair, the reference's noise copied by M7, and the mirror dominate. Three attempts are
+  recorded in ``doc/failures.rst``, and the one that met the row gave up settling and wake margin.
+- The stage's offset moves from -1.46 mV at ff_hot to +1.52 mV at ss_cold, and reaches 1.93 mV at
+  the crossing ss_cold_rc_low, against 2 mV. It comes from the charge that the feedback switch and
+  its dummies leave on sum. A constant offset does not change the step gain.
+- The schematic's multi-finger devices bin on their finger width, and the extracted fingers are
+  separate devices. At ss, -40 C a scratch run gave 182.6 uA for one nfet of W=90 nf=18 against
+  180.1 uA for 18 devices of W=5, so schematic and extracted currents differ by about 1% at ss.
+- At sf, -40 C, with the output at 1.3 V, Vds1 is 0.133 V in a scratch operating point, short of the
+  0.15 V budget. No row moves there (``doc/crossings.rst``, entry R15 of the design review).
+- With mismatch at ss_cold the wake reaches 1398.6 ns (limit 2000 ns), and 17 of 30 samples take
+  longer than 1 us, because the reset phase after the drift to vssa is not always settled when
+  phi1e opens 470 ns after pd's fall. A later ready would buy margin at the cost of the wake at the
+  nominal corners.
+- frostamp_wake's own row is run at tt, ss_cold and ff_hot. At ss_hot the precharged vbn is about
+  3% low on the schematic, because the replica's resistor current follows the supply and the
+  reference's current follows temperature. The stage's wake at ss_hot is met (942.7 ns).
+- The sequencer's flow times the kit's slow Liberty at 1.60 V and 100 C, beyond the stage's range,
+  and its fast Liberty at 1.95 V, the kit's highest, 30 mV under the stage's 1.98 V.
+- The supply current against sample rate (``make current-rate``) leaves out the precharge current
+  above the active current and the sequencer's current with its clock running.
+- The top level is 54750 um2, about twice the sum of its leaves (28247 um2), because frostamp_sc's
+  height sets the channels. The reference's restart from power-down (9.1 to 21.9 ns) has no row.
+- Antenna rules are not run by signoff's DRC, and the extraction has no wire resistance.
 
 Plots
 -----
 
-Each plot comes from ``make signoff`` at commit e9ca754 (``make plots`` and ``make current-rate``).
+Each plot comes from ``make signoff`` at commit 46405d8 (``make plots`` and ``make current-rate``).
 
 .. image:: wake.png
 
@@ -509,13 +891,19 @@ Each plot comes from ``make signoff`` at commit e9ca754 (``make plots`` and ``ma
 The average supply current in duty-cycled use comes from the model at tt, sampling each wake
 2000 ns after pd falls (the wake limit), with the active and power-down currents of the idd
 testbench at tt. It does not count the precharge current above the active current, nor the
-sequencer with its clock running (about 18 uA while awake at tt, run B).
+sequencer with its clock running (30.9 uA while counting at tt, run B).
 
 .. image:: current_rate.png
+
+.. image:: frostamp.png
 
 .. image:: frostamp_opamp.png
 
 .. image:: frostamp_bias.png
+
+.. image:: frostamp_sc.png
+
+.. image:: frostamp_wake.png
 
 Changes from the original design
 --------------------------------

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
 specification. Each finding below names the case that fails, and the bench or row that now covers it.
-A second set of cases came from a later reading of the plan and is entered under R9 onwards.
+A second set of cases came from a later reading of the plan and is entered under R9 onwards, and
+the third and fourth reviews under R16 onwards.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +87,7 @@ A second set of cases came from a later reading of the plan and is entered under
        bench had no sequencer, and in the wake bench the flip-flops run in Icarus.
      - serious
      - The clock may stop while the stage sleeps. It runs from wake's rise until ready, and for
-       four cycles after wake falls. The idd bench holds the sequencer's routed cells as the
+       six rising edges after wake falls (R24). The idd bench holds the sequencer's routed cells as the
        kit's transistor netlists on vdda, asleep with the clock stopped. The current with the
        clock left running is a datasheet figure.
      - idd (row idd_pd at ff_hot), with design/frostamp_seq.spice typed out from the routed
@@ -122,10 +123,12 @@ A second set of cases came from a later reading of the plan and is entered under
        (55 fF on out, 10 fF on vbn, 5 fF on vbp). Extraction sees only each cell's own wiring, so
        those routes would vanish from every row once the op-amp and the reference are drawn.
      - minor
-     - The route estimates sit in frostamp_routes in the top-level netlist, which LVS never
-       compares. The top level places it, and so does every testbench that wires the leaves itself.
-     - every row of signoff/frostamp.toml on the extracted cells, and the crossings on the extracted
-       cells (Crossings and mismatch)
+     - The route estimates sat in frostamp_routes in the top-level netlist until the top level was
+       drawn. The testbenches that instantiate frostamp now simulate its flat extraction, routes
+       included, and those that wire the leaves themselves take the extracted route capacitance
+       from ``bench/routes.spice`` (29 fF on out, 22 fF on vbn, 27 fF on vbp, 11 fF on sum).
+     - every row of signoff/frostamp.toml on the flat extraction, and the crossings (Crossings and
+       mismatch)
    * - R15
      - At sf, -40 C, 1.62 V with out at 1.3 V, an operating point of the first cut gave Vds1 of
        0.133 V, short of the 0.15 V headroom budget.
@@ -134,3 +137,134 @@ A second set of cases came from a later reading of the plan and is entered under
        (80 mV at -40 C) keep it saturated, and no row moves: in the crossings run settling, gain
        and the wake at sf_cold lie between their tt and ss_cold figures.
      - crossings run at sf_cold (rows settle, gain, wake), in Crossings and mismatch
+
+Third and fourth reviews
+------------------------
+
+A third review read the built third release against the specification, with runs of every bench at
+tt, the sequencer's flow rebuilt, RTL and synthesised mutants, and the model bench. A fourth read
+the plan for the fourth and fifth releases. Their entries below are those that the fourth release
+covers. R26 (the controller's clock contract), the chopped part of R28 and the controller's parts
+of R30 come with the fifth release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The offset bench measures the bare op-amp in unity gain, but the stage adds the charge that
+       the feedback switch leaves on sum. Extrapolated to vin = vcm, the first cut's output sat
+       3.99 mV high at tt, +1.0 mV at the input, and no row held it.
+     - serious
+     - The settle testbench measures the stage's input-referred offset, charge injection
+       included, as (out - vcm)/gain - (vin - vcm) from both conversions. It is held to 2 mV at
+       every corner, and its sigma from 30 fixed-seed samples at tt to 3 mV (stretch).
+     - settle (rows vos_stage and vos_stage_sigma): +0.87 mV at tt, +1.52 mV at ss_cold, +0.12 mV at ss_hot and -1.46 mV at ff_hot, sigma 0.33 mV (``make signoff`` at commit 46405d8); at most 1.93 mV over the crossings (ss_cold_rc_low, ``signoff run crossings/crossings.toml`` at 46405d8)
+   * - R17
+     - The sequencer's testbench took its expected counts from the design, so a design with
+       PRE_CYCLES 2 and READY_CYCLES 12 passed.
+     - serious
+     - The testbench holds the documented counts (5 and 23) and gives the design its own
+       parameters only in the run with the short set (3 and 7). The planted fault
+       seq_ready_short cuts READY_CYCLES to 12.
+     - seq_bench (row seq_bench): the fault gives 178 failures (``make signoff`` at commit 46405d8)
+   * - R18
+     - The reset test ran on RTL alone, where if/else hides an unknown, and counted unknown
+       outputs only at four calls. With ``stopping <= 1'b0`` removed from the reset branch RTL
+       gave no unknown.
+     - serious
+     - seq_bench also runs the testbench on the flow's routed netlist under the kit's functional
+       cell models (``FUNCTIONAL``, unit delay), and the testbench counts unknown outputs at every
+       clock edge. The planted fault seq_reset_stopping removes the clear.
+     - seq_bench (row seq_reset): the fault gives 100 unknown outputs, all in the routed run, and none on RTL (``make signoff`` at commit 46405d8)
+   * - R19
+     - model_wake divides the error by the whole wake, of which the ready delay is shared. At tt
+       the row read 2.87% while the part that the model computes was 6.3% off.
+     - serious
+     - Two own rows hold the model within 10% of the transistors on the reset recovery (pd's
+       fall until out is within 0.8 mV of its reset value, the worse drift) and on the
+       amplification settling from phi2's rise.
+     - model (rows model_wake, model_recovery, model_settling): wake 1.31 to 3.66%, recovery -1.38 to 6.31%, settling -7.27 to 9.24% over the four corners (``make signoff`` at commit 46405d8, ss_hot by ``signoff sim`` at f6f4330)
+   * - R20
+     - The model's precharge state changed nothing, and its bias timer followed pre alone, so a
+       wake with pre tied low resumed at full speed.
+     - serious
+     - While pre is high the model replays the precharge response of a block run from the nearer
+       rail and moves at the precharge GB. The bias timer starts at the later of pd's and pre's
+       fall.
+     - tests/test_model_states.py (precharge replay, output held without a precharge), model rows
+   * - R21
+     - The model absorbed misuse (no supply, phi1e raised during phi2, pd raised mid-conversion),
+       and its output loop woke every 0.1 ns.
+     - serious
+     - $error on a supply outside 1.62 to 1.98 V, on phi1 and phi2 high together, and on pd or
+       pre moving while phi1e is low. The output moves in closed-form segments that start at
+       events.
+     - misuse cases of bench/model_tb.sv, run by tests/test_model_states.py
+   * - R22
+     - M3/M4 were interdigitated ABABAB, with centroids 2.58 um apart. The M7 filter's comment gave
+       1.6 pF where the capacitance is about 0.98 pF.
+     - minor
+     - M3/M4 are drawn ABBA in single fingers with dummies, and the comment gives 0.99 pF and a
+       16 MHz corner.
+     - offset (vos_sigma): 0.875 mV at tt, from 1.144 mV with the interdigitated mirror (``make signoff`` at commits 46405d8 and e9ca754)
+   * - R23
+     - The testbench phase generator let pd rise 10 ns before phi1e returned high at sleep entry.
+     - minor
+     - phi2 falls with ready, and phi1 and phi1e rise half a cycle later, 10 ns before pd rises.
+     - wake (row wake)
+   * - R24
+     - The clock had to run four cycles after wake falls, but a wake that misses the
+       synchroniser's first edge needs a fifth, and no testbench stopped the clock in that window.
+     - minor
+     - The clock runs for six rising edges after wake falls (four, one for a missed edge, one
+       spare), and the testbench stops it on the sixth and checks the sleep state, with ready
+       high and during the count.
+     - seq_bench (row seq_bench), on RTL and on the routed netlist
+   * - R25
+     - Magic's extraction has no well diode, so frostamp_sc's five well diodes could never match in
+       LVS.
+     - blocker
+     - The diodes left the schematic before the cell was drawn. Their reverse leakage adds
+       0.18 nA to idd_pd at ff_hot (9.04 nA with them, 8.86 nA without, ``signoff sim`` idd at
+       commits 6833067 and fda70b7). A probe nfet in an isolated p-well extracted through
+       ``signoff extract`` as an nfet with its body on the well net and the junctions as
+       capacitance, and matched.
+     - LVS of frostamp_sc and of the flat frostamp (signoff/frostamp_sc.toml,
+       signoff/frostamp_top.toml)
+   * - R27
+     - The first-cut model missed both new figures: settling +12.3% at ff_hot, recovery after the
+       drift to vssa -30.6% at ss_cold.
+     - serious
+     - The settling time constant comes from an AC run of the closed amplification network, and
+       the running reset's slew rate and time constant from block runs that release pre after a
+       drift to each rail.
+     - model (rows model_recovery, model_settling)
+   * - R28
+     - The model's chopped target read vin then vcm in a pol = 1 amplification, the model moved
+       only while phi1e or phi2 was high, and its overlap check counted phi2 against phi1e.
+     - serious
+     - The model's part: v_bottom,1 is sampled when phi1e falls and v_bottom,2 is the plate's
+       drive while phi1e is low, the output moves whenever a phase is high, overlap means phi1
+       and phi2 high together, and pd and pre are checked against phi1e low. The chopped rows
+       come with the fifth release.
+     - tests/test_model_states.py (chopped and plain conversions, misuse cases)
+   * - R29
+     - Under the seq_pre_with_pd fault the transistors need more than 4.4 us at ss_cold, but the
+       model still woke in 913.3 ns.
+     - serious
+     - With pre high for less than PRE_CYCLES after pd fell, the model holds its output until the
+       bias-up time of a block run with pre held low.
+     - the model testbench at ss_cold on a patched copy of commit f6f4330: neither model nor transistors settle within the 4490 ns of the wake conversion after either drift, so it gives no figure (datasheet, Model)
+   * - R30
+     - "Every nfet in a p+ ring on vssa" would short the isolated wells, and a model bench that
+       lists only the leaves no longer simulates the netlist that the wake row judges.
+     - minor
+     - Each p-well has its ring on its own body net, and the model bench lists frostamp with its
+       layout, so its transistor wake runs on the flat extraction.
+     - LVS of frostamp_sc; model (configured netlists)
