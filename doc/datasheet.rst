@@ -50,7 +50,7 @@ Pins
 
 Every pin of frostamp is on the vdda domain. The logic inputs drive CMOS gates on vdda and expect
 full-swing levels. The testbenches drive them from the kit's sky130_fd_sc_hd__buf_2 on vdda, so
-the levels tested are that cell's, within a few millivolts of the rails. The capacitance is that of
+the levels tested are that cell's full-swing output levels. The capacitance is that of
 ``bench/pins.sp`` at 1 MHz, with the stage awake in the reset phase (phi1 and phi1e high, phi2
 low), over the four corners (``signoff sim signoff/frostamp.toml pins`` at commit 46405d8, on the
 flat extraction of the drawn stage).
