@@ -281,19 +281,9 @@ def release_figures(folder, bias_ns):
 
 # WAKE TIMES
 def wake_events(run_):
-    """Release, wake-up time, final value and pre's and ready's delays of each measured wake, as
-    the wake testbench takes them. pre may fall with pd here, as it does under a sequencer fault."""
-    time = run_["time"]
-    pre_falls = edges(time, run_["v(pre)"], rising=False)
-    readies = edges(time, run_["v(ready)"], rising=True)
-    events = {}
-    for drift, (release, end) in zip(wake_post.DRIFTS, wake_post.wakes(run_)):
-        wake, final = wake_post.wake_time(run_, release, end)
-        pre = wake_post.first_after(pre_falls, release - SEQUENCE_MATCH, end, "pre release")
-        ready = wake_post.first_after(readies, release, end, "ready")
-        events[drift] = {"release": release, "wake": wake, "final": final, "ready": ready - release,
-                         "pre": pre - release}
-    return events
+    """Wake events as the wake testbench takes them, except that pre may fall with pd, as it does
+    under a sequencer fault, and is then matched to the release within the bridges' skew."""
+    return wake_post.wake_events(run_, pre_lead=SEQUENCE_MATCH, ordered=False)
 
 
 def wake_times(path):

@@ -48,22 +48,23 @@ def wake_time(run, release, end):
     return settle_time(time, out, release, ends[0] - PHASE_END_GUARD, final), final
 
 
-def ready_time(run, release, end):
-    """Release to ready. The op-amp has its full gain only once pre has fallen, so ready must follow it."""
+def ready_time(run, release, end, pre_lead=0.0, ordered=True):
+    """Release to ready. The op-amp has its full gain only once pre has fallen, so ready must follow it
+    unless ordered is false. pre is sought from pre_lead before the release."""
     time = run["time"]
     ready = first_after(edges(time, run["v(ready)"], rising=True), release, end, "ready")
-    pre = first_after(edges(time, run["v(pre)"], rising=False), release, end, "pre release")
-    if pre >= ready:
+    pre = first_after(edges(time, run["v(pre)"], rising=False), release - pre_lead, end, "pre release")
+    if ordered and pre >= ready:
         raise MeasureError(f"pre falls {(pre - ready) * 1e9:.1f} ns after ready rises")
     return ready - release, pre - release
 
 
-def wake_events(run):
+def wake_events(run, pre_lead=0.0, ordered=True):
     """Release, wake-up time, final value and pre's and ready's delays of each measured wake, by drift."""
     events = {}
     for drift, (release, end) in zip(DRIFTS, wakes(run)):
         wake, final = wake_time(run, release, end)
-        ready, pre = ready_time(run, release, end)
+        ready, pre = ready_time(run, release, end, pre_lead, ordered)
         events[drift] = {"release": release, "wake": wake, "final": final, "ready": ready, "pre": pre}
     return events
 
