@@ -9,7 +9,7 @@ xcs4 sum bottom sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xcf sum out sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 * The feedback switch's source and drain strips add about 14 fF across Cf in the extracted
 * cell, which would hold Cs/Cf 1.4% low. xtrim puts four times that from bottom to sum.
-xtrim sum bottom sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
+xtrim sum bottom sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 
 * SAMPLING SWITCH, PHI1
 xs1n vin phi1d bottom bottom sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  $ 3.3 kohm with xs1p at vin 1.0 V, ss_cold, by hand
@@ -22,8 +22,8 @@ xs2p vcm phi2b bottom vdda sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.
 * FEEDBACK SWITCH, PHI1E
 * The drain (two inner strips) faces sum, because the swing of well_fb couples into sum
 * through that junction after the switch has opened.
-xs3n sum phi1en out well_fb sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 1.1 kohm with xs3p at 0.9 V, ss_cold, by hand
-xs3p sum phi1ep out vdda sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xs3n sum phi1en out well_fb sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 1.1 kohm with xs3p at 0.9 V, ss_cold, by hand
+xs3p sum phi1ep out vdda sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * FEEDBACK SWITCH DUMMIES
 * Their channels form just after the feedback switch opens and take back the charge that it
@@ -31,8 +31,8 @@ xs3p sum phi1ep out vdda sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 
 * The nmos dummy has its own p-well tied to sum, so that its threshold tracks the switch's.
 * xdumn is sized on the extracted cell, where half of xs3n left the stage offset at +3.3 mV
 * (tt). 25.59 um puts it at +1.5 mV (ss_cold) and -1.5 mV (ff_hot).
-xdumn sum phi1ep sum sum sky130_fd_pr__nfet_01v8 W=25.59 L=0.15 nf=3 ad=4.9474 as=4.9474 pd=35.28 ps=35.28
-xdump sum phi1eq sum vdda sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ by hand, offset within 5 mV at four corners
+xdumn sum phi1ep sum sum sky130_fd_pr__nfet_01v8 W=14.19 L=0.15 nf=3 ad=2.7434 as=2.7434 pd=20.08 ps=20.08
+xdump sum phi1eq sum vdda sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ by hand, offset within 5 mV at four corners
 
 * FEEDBACK WELL SWITCHES
 * well_fb follows sum in reset and is held at vssa while amplifying, so neither junction of

@@ -270,8 +270,10 @@ set pmos_y -12.8
 set sum_y -3.5
 set bottom_y -4.8
 set out_y -6.3
-set trim_side 5.1
-set dump_width 10
+set trim_side 3.5
+set switch_width 4
+set dumn_width 4.73
+set dump_width 12
 set north {phi1d 52.0 phi2d 50.8 phi1en 49.6 phi1ep 48.4 well_on 47.2}
 set south {phi1b -52.0 phi2b -50.8 phi1ep -49.6 phi1eq -48.4 well_off -47.2}
 
@@ -346,8 +348,11 @@ foreach {x1 x2} {52.47 53.97 62.225 63.725} {
     rectangle nwell $x1 -2.0 $x2 14.0
 }
 
-transistor xdumn nfet_01v8 50.25 $nmos_y 8.53 0.15 3 top
-transistor xs3n nfet_01v8 56.63 $nmos_y 10 0.15 4 top
+# The feedback switch and its nmos dummy are shorter than the row. Their diffusion starts
+# where the row's does, so that the sum and out straps cross them at the row's heights.
+set base [expr {$nmos_y - 5.0}]
+transistor xdumn nfet_01v8 50.25 [expr {$base + $dumn_width / 2.0}] $dumn_width 0.15 3 top
+transistor xs3n nfet_01v8 56.63 [expr {$base + $switch_width / 2.0}] $switch_width 0.15 4 top
 transistor xwell_on nfet_01v8 60.05 [expr {$nmos_y - 5.785 + 1.13}] 1 0.5 1 top
 transistor xs2n nfet_01v8 66.4 $nmos_y 10 0.15 4 top
 transistor xs1n nfet_01v8 70.74 $nmos_y 10 0.15 6 top
@@ -355,7 +360,7 @@ transistor xs1n nfet_01v8 70.74 $nmos_y 10 0.15 6 top
 # xdump hangs from the vdda rail, level with the other pfets' rings
 set rail [expr {$pmos_y + 5.83}]
 transistor xdump pfet_01v8 50.25 [expr {$rail - $dump_width / 2.0 - 0.655}] $dump_width 0.15 1 bottom
-transistor xs3p pfet_01v8 56.63 $pmos_y 10 0.15 4 bottom
+transistor xs3p pfet_01v8 56.63 [expr {$rail - $switch_width / 2.0 - 0.83}] $switch_width 0.15 4 bottom
 transistor xwell_off nfet_01v8 60.05 -9.13 1 0.15 1 bottom
 transistor xs2p pfet_01v8 66.4 $pmos_y 10 0.15 4 bottom
 transistor xs1p pfet_01v8 70.74 $pmos_y 10 0.15 6 bottom
@@ -469,8 +474,8 @@ label_net vdda metal1 53.5 $rail
 
 # vssa for xwell_off, from the frame
 set x [ring_edge xwell_off 1]
-vline metal1 $x -20.0 [near_ring xwell_off] 0.3
-hline metal1 -20.0 43.5 [expr {$x + 0.15}] 0.6
+vline metal1 $x -22.0 [near_ring xwell_off] 0.3
+hline metal1 -22.0 43.5 [expr {$x + 0.15}] 0.6
 
 # DRIVERS
 # One inverter a column, nfet below and pfet above, gates facing the channel between them.
