@@ -1,5 +1,3 @@
-# frostamp build and checks
-
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle

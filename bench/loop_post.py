@@ -1,5 +1,3 @@
-"""Phase and gain margins of the amplification and reset loops from the loop bench."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Measurements shared by the testbenches."""
-
 import numpy as np
 
 FINAL_WINDOW = 100e-9  # final value: mean over the last 100 ns of a phase

@@ -1,4 +1,3 @@
-// Testbench of the real-number model, driven by the sequencer and its phase generator.
 `timescale 1ns / 1ps
 
 module frostamp_model_tb #(

@@ -1,5 +1,3 @@
-"""Integrated output noise from the noise bench, after its operating-point check."""
-
 import os
 import sys
 

@@ -1,6 +1,5 @@
-* Wires between the leaves for the testbenches that wire the leaves themselves, from the
-* extraction of the drawn top level less the leaves' own extractions (tt)
 .subckt frostamp_routes vssa out vbn vbp sum n1 ng
+* the top level's extraction less the leaves' own, at tt
 cout out vssa 29f  $ op-amp to frostamp_sc
 cvbn vbn vssa 22f  $ reference to the op-amp and the wake network
 cvbp vbp vssa 27f  $ reference to the wake network

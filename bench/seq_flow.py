@@ -94,7 +94,7 @@ def main():
     names = ["RESULTS_DIR", "REPORTS_DIR", *(f"{corner.upper()}_LIB_FILES" for corner in CORNERS)]
     told = build(work, names)
 
-    # ONE CORNER A SESSION
+    # ONE STA RUN A CORNER
     figures = {}
     for corner in CORNERS:
         script = work / f"sta_{corner}.tcl"

@@ -1,4 +1,3 @@
-// Self-checking testbench of the wake sequencer, with the readout controller's sequences.
 `timescale 1ns / 1ps
 
 module seq_tb #(

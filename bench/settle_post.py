@@ -1,5 +1,3 @@
-"""Settling time and gain from the settle bench's three conversions."""
-
 import os
 import sys
 

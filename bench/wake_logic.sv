@@ -1,4 +1,3 @@
-// Wake sequencer with a testbench-only phase generator, for the d_cosim wake testbench.
 `timescale 1ns / 1ps
 
 module frostamp_wake_logic #(

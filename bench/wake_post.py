@@ -1,5 +1,3 @@
-"""Wake and ready times from the wake bench's two measured wakes, out drifted low and high."""
-
 import os
 import sys
 

@@ -1,4 +1,3 @@
-* frostamp top level: wiring only
 .subckt frostamp vdda vssa vin vcm out phi1 phi1e phi2 pd pre
 
 * BIAS

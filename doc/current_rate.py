@@ -1,5 +1,3 @@
-"""Average supply current against sample rate in duty-cycled use, from the real-number model."""
-
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""Draw a GDS cell to a small PNG with the kit's KLayout layer colours (run with $PYTHON_EXE)."""
-
 import os
 import sys
 

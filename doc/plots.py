@@ -1,9 +1,3 @@
-"""Datasheet plots from the results of a signoff run of signoff/frostamp.toml.
-
-Usage: python3 doc/plots.py RESULTS RUN, with RESULTS the run's spec folder
-(build/signoff/frostamp/spec) and RUN the words that name it on every plot.
-"""
-
 import os
 import sys
 
@@ -16,7 +10,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
 from measure import edges, loop_gain, read_complex, read_wrdata  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_high")
 SIZE = (6.4, 3.6)
 DPI = 100
 

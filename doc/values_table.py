@@ -1,5 +1,3 @@
-"""Type out a signoff run's spec/values.csv as a table, one column a corner (RST, or --markdown)."""
-
 import csv
 import sys
 
