@@ -67,10 +67,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 shell iverilog -g2012 -o wake_logic.vvp $ROOT/rtl/frostamp_seq.sv $ROOT/bench/wake_logic.sv
-save v(out) v(pd) v(pre) v(ready) v(phi2)
+save v(out) v(pd) v(pre) v(ready) v(phi2) v(phi1e) v(xdut.sum)
 
 * three wakes, two of them measured; one run, since an Icarus run can't be restarted
 tran 0.2n 42.9u 0 2n
-wrdata wake.txt v(out) v(pd) v(pre) v(ready) v(phi2)
+wrdata wake.txt v(out) v(pd) v(pre) v(ready) v(phi2) v(phi1e) v(xdut.sum)
 .endc
 .end

@@ -1,6 +1,8 @@
 import os
 import sys
 
+import numpy as np
+
 from measure import MeasureError, edges, final_value, read_wrdata, settle_time, worst
 
 TARGET = 1.3         # V, the output that the wake conversion must reach
@@ -8,6 +10,8 @@ TARGET_BAND = 20e-3  # a final value further off gives no figure
 PHASE_END_GUARD = 1e-9
 DRIFTS = ("low", "high")  # the first and second measured wake
 COLUMNS = ["v(out)", "v(pd)", "v(pre)", "v(ready)", "v(phi2)"]
+RESET_COLUMNS = ["v(phi1e)", "v(xdut.sum)"]
+RESET_BAND = 0.1e-3  # V, sum's recovery before phi1e's first fall
 
 
 def first_after(times, start, end, what):
@@ -57,6 +61,17 @@ def ready_time(run, release, end, pre_lead=0.0, ordered=True):
     return ready - release, pre - release
 
 
+def reset_margin(run, release, end):
+    """Release to sum's recovery within RESET_BAND of its value at phi1e's first fall, and the time
+    left from that recovery to the fall. An error still on sum at the fall stays on Cs for the
+    whole wake conversion."""
+    time, node = run["time"], run["v(xdut.sum)"]
+    fall = first_after(edges(time, run["v(phi1e)"], rising=False), release, end, "phi1e fall")
+    held = float(np.interp(fall - PHASE_END_GUARD, time, node))
+    recovery = settle_time(time, node, release, fall - PHASE_END_GUARD, held, RESET_BAND)
+    return recovery, fall - release - recovery
+
+
 def wake_events(run, pre_lead=0.0, ordered=True):
     """Release, wake-up time, final value and pre's and ready's delays of each measured wake, by drift."""
     events = {}
@@ -69,19 +84,23 @@ def wake_events(run, pre_lead=0.0, ordered=True):
 
 def measure(run):
     figures = {}
-    for drift, event in wake_events(run).items():
+    for drift, ((release, end), event) in zip(DRIFTS, zip(wakes(run), wake_events(run).values())):
         figures[f"wake_{drift}_ns"] = event["wake"] * 1e9
         figures[f"final_{drift}_v"] = event["final"]
         figures[f"ready_{drift}_ns"] = event["ready"] * 1e9
         figures[f"pre_{drift}_ns"] = event["pre"] * 1e9
+        recovery, margin = reset_margin(run, release, end)
+        figures[f"sum_recovery_{drift}_ns"] = recovery * 1e9
+        figures[f"reset_margin_{drift}_ns"] = margin * 1e9
     figures["wake_ns"] = worst([figures[f"wake_{d}_ns"] for d in DRIFTS], key=lambda value: value)
     figures["ready_ns"] = worst([figures[f"ready_{d}_ns"] for d in DRIFTS], key=lambda value: value)
+    figures["reset_margin_ns"] = worst([figures[f"reset_margin_{d}_ns"] for d in DRIFTS], key=lambda value: -value)
     return figures
 
 
 def main():
     try:
-        run = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt"), COLUMNS)
+        run = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt"), COLUMNS + RESET_COLUMNS)
         figures = measure(run)
     except (MeasureError, KeyError) as error:
         print(f"wake: no figure: {error}", file=sys.stderr)

@@ -190,6 +190,17 @@ Wake aim missed with mismatch at ss_cold
    wake still reads up to 1164.6 ns, over the aim of 1 us but far inside the 2 us row, and a later
    ready would cost the aim at the nominal corners.
 
+   On the drawn stage the slowest of 30 samples at ss_cold woke in 1398.6 ns (sample 12, make
+   signoff at commit 47bec80). That sample was rerun at commit 9111da9, which has the same design,
+   with sum and phi1e recorded. After the drift to vssa sum reached 0.1 mV of its value at phi1e's
+   first fall 429.5 ns after pd's fall, and phi1e fell at 469.8 ns, 40.3 ns later. The wake
+   conversion ended 0.78 mV below the next conversion's value (1.30685 V against 1.30764 V). After
+   the drift to vdda sum recovered at 323.9 ns and the wake conversion ended 0.05 mV low. The error
+   is frozen on Cs at phi1e's first fall, not slow settling, and the replica's mismatch does not
+   enter. Ready now rises 32 cycles (640 ns) after pd's fall, and the wake testbench reports the
+   time from sum's recovery to phi1e's first fall, held to at least 100 ns by the own row
+   wake_reset_margin at every corner, crossing and mismatch sample.
+
 Model settling from the wrong drive
    The closed amplification network's AC run first drove the op-amp input from its own ideal
    source and read the closed-loop pole at 2.75 MHz at tt. Driven in series with the bottom plate,

@@ -166,9 +166,11 @@ def test_settle_bench_gain_sign():
 # WAKE BENCH
 STARTUP, WAKES, STOP = 0.1e-6, (3e-6, 14e-6), 24e-6
 PRE_DELAY, READY_DELAY, PHASE_DELAY = 200e-9, 500e-9, 530e-9
+OPEN_LEAD = 20e-9                  # phi1e falls this long before phi2 rises
+SUM_STEP, SUM_TAU = 50e-3, 40e-9   # sum's error at the release and its recovery
 
 
-def wake_run(final, tau, pre_delay=PRE_DELAY, ready_delay=READY_DELAY, tau_second=None):
+def wake_run(final, tau, pre_delay=PRE_DELAY, ready_delay=READY_DELAY, tau_second=None, sum_taus=(SUM_TAU,) * 3):
     """Start-up wake, then two sleeps, each ended by a wake with two conversions."""
     taus = [tau, tau, tau if tau_second is None else tau_second, tau_second or tau]
     time = np.linspace(0, STOP, 240001)
@@ -179,7 +181,12 @@ def wake_run(final, tau, pre_delay=PRE_DELAY, ready_delay=READY_DELAY, tau_secon
     for (start, stop), time_constant in zip(amplify, taus):
         span = (time >= start) & (time < stop)
         out[span] = final + (0.9 - final) * np.exp(-(time[span] - start) / time_constant)
-    return {"time": time, "v(out)": out,
+    node = np.full_like(time, 0.9)
+    for (start, stop), time_constant in zip(awake, sum_taus):
+        span = (time >= start) & (time < stop)
+        node[span] = 0.9 + SUM_STEP * np.exp(-(time[span] - start) / time_constant)
+    return {"time": time, "v(out)": out, "v(xdut.sum)": node,
+            "v(phi1e)": 1.8 - pulse(time, [(start - OPEN_LEAD, stop) for start, stop in amplify]),
             "v(pd)": 1.8 - pulse(time, awake),
             "v(pre)": 1.8 - pulse(time, [(start + pre_delay, stop) for start, stop in awake]),
             "v(ready)": pulse(time, [(start + ready_delay, stop) for start, stop in awake]),
@@ -193,6 +200,31 @@ def test_wake_time_from_release():
         assert figures[f"wake_{drift}_ns"] == pytest.approx(530 + 50 * math.log(0.4 / BAND), rel=1e-2)
     assert figures["ready_ns"] == pytest.approx(500, abs=0.5)
     assert figures["pre_low_ns"] == pytest.approx(200, abs=0.5)
+
+
+def test_wake_reset_margin():
+    figures = wake_post.measure(wake_run(1.3, TAU))
+    recovery = SUM_TAU * math.log(SUM_STEP / wake_post.RESET_BAND)
+    for drift in wake_post.DRIFTS:
+        assert figures[f"sum_recovery_{drift}_ns"] == pytest.approx(recovery * 1e9, rel=1e-2)
+        assert figures[f"reset_margin_{drift}_ns"] == pytest.approx((PHASE_DELAY - OPEN_LEAD - recovery) * 1e9,
+                                                                    rel=1e-2)
+
+
+@pytest.mark.parametrize("sum_taus", [(40e-9, 40e-9, 60e-9), (40e-9, 60e-9, 40e-9)])
+def test_wake_reset_margin_is_the_smaller(sum_taus):
+    figures = wake_post.measure(wake_run(1.3, TAU, sum_taus=sum_taus))
+    # the band is taken about sum's value at the fall, which the slower wake has not yet reached
+    fall = PHASE_DELAY - OPEN_LEAD
+    recovery = -60e-9 * math.log(wake_post.RESET_BAND / SUM_STEP + math.exp(-fall / 60e-9))
+    assert figures["reset_margin_ns"] == pytest.approx((fall - recovery) * 1e9, rel=1e-2)
+
+
+def test_wake_reset_margin_needs_sum():
+    run = wake_run(1.3, TAU)
+    del run["v(xdut.sum)"]
+    with pytest.raises(KeyError):
+        wake_post.measure(run)
 
 
 @pytest.mark.parametrize("tau_first,tau_second", [(40e-9, 80e-9), (80e-9, 40e-9)])
