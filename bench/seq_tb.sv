@@ -1,9 +1,8 @@
-// Self-checking testbench of the wake sequencer, with the readout controller's sequences.
 `timescale 1ns / 1ps
 
 module seq_tb #(
     parameter int PRE_CYCLES   = 5,   // the documented counts, which the design must have
-    parameter int READY_CYCLES = 23,
+    parameter int READY_CYCLES = 32,
     parameter bit SET_COUNTS   = 0    // 1 gives the design these counts instead
 );
 
