@@ -123,6 +123,52 @@ Stage offset of 3.4 mV once drawn
    +1.55 mV at ss_cold and -1.48 mV at ff_hot (``signoff sim`` with frostamp_sc extracted, the
    other leaves as then drawn). The cause of the remaining corner spread was not isolated.
 
+Stage offset over the supply range
+   The release run (``make signoff`` at 47bec80) read vos_stage of +0.875 mV at tt, +1.520 mV at
+   ss_cold, +0.116 mV at ss_hot, -1.456 mV at ff_hot and +2.566 mV at ss_cold_high, and up to
+   +1.934 mV at the crossings (ss_cold_rc_low). The 4.0 mV spread is charge that the 40 um feedback
+   switch leaves on sum, and at ss, -40 C it grows by 1.46 mV per volt of supply (design review
+   R31). Dummy widths only shift the whole spread, which no width fits inside the +-1 mV budget,
+   so the charge itself had to shrink.
+
+   The first attempt (commit e8439f0) took xs3n and xs3p to 16 um in four fingers each, 0.4 of the
+   charge. xdumn went to 14.19 um in three fingers and xdump to 12 um, both set on the extracted
+   cell to centre the offset. The shorter strips put 52.0 fF from out to sum in the extraction
+   instead of 59.1 fF, so xtrim went from 5.1 to 3.5 um square. This attempt met the budget at
+   every corner and crossing, and was kept. Every figure below is from the extracted cells.
+
+   ==================== ============ ============================================================
+   Condition            vos_stage    Run (``signoff sim ... settle -j 2``, folder ``build/sc/``)
+   ==================== ============ ============================================================
+   tt                   +0.115 mV    ``signoff/frostamp.toml``, ``a1_settle``
+   ss_cold              +0.285 mV    ``signoff/frostamp.toml``, ``a1_settle``
+   ss_hot               +0.034 mV    ``signoff/frostamp.toml``, ``a1_settle``
+   ff_hot               -0.530 mV    ``signoff/frostamp.toml``, ``a1_settle``
+   ss_cold_high         +0.488 mV    ``signoff/frostamp.toml``, ``a1_settle``
+   sf_cold              +0.060 mV    ``crossings/crossings.toml --samples 0``, ``a1_cross``
+   fs_cold              +0.100 mV    ``crossings/crossings.toml --samples 0``, ``a1_cross``
+   ff_cold              -0.128 mV    ``crossings/crossings.toml --samples 0``, ``a1_cross``
+   ff_hot_low           -0.349 mV    ``crossings/crossings.toml --samples 0``, ``a1_cross``
+   ss_hot_high          +0.096 mV    ``crossings/crossings.toml --samples 0``, ``a1_cross``
+   ff_hot_rc_high       -0.421 mV    ``crossings/crossings.toml --samples 0``, ``a1_cross``
+   ss_cold_rc_low       +0.365 mV    ``crossings/crossings.toml --samples 0``, ``a1_cross``
+   ss_cold_high_rc_high +0.388 mV    ``crossings/crossings.toml --samples 0``, ``a1_cross``
+   ==================== ============ ============================================================
+
+   With mismatch, 30 samples at ss_cold_high read -0.126 to +0.907 mV (sigma 0.252 mV,
+   ``a1_settle_mm_high``), where 9 of 11 samples exceeded 2 mV before. The 30 samples at ss_cold
+   read -0.358 to +0.735 mV, in ``a1_settle``, a run stopped after them.
+
+   The price is the reset loop's switch resistance. In a scratch bench run through ``signoff sim``
+   (``build/sc/ron``) the switch gives 3.9 kohm at 0.9 V and ss_cold, and xs3n alone 4.1 kohm,
+   against 1.15 kohm at 40 um. The loop testbench reads pm_reset of 70.5, 70.0, 67.9, 68.8 and
+   68.8 deg at tt, ss_cold, ss_hot, ff_hot and ss_cold_high (``a1_loop``) and 56.2 deg at fs_cold
+   (``a1_loop_fs``, 64.3 deg before), and gm_reset of at least 14.95 dB (ss_cold_high). After the
+   drift to vssa, sum now recovers 505 ns after pd's fall at ss_cold, which leaves a
+   wake_reset_margin of 144.5 ns, the least of the five corners (``a1_wake``). The cap_ratio row
+   reads 3.9939 to 4.0026, and both drawn configurations reach SIGNOFF PASS (``final_sc`` and
+   ``final_top``).
+
 vbn replica trimmed without hsa
    The replica's resistor had been trimmed in plain ngspice to vbn within 1 mV at tt. Under
    ngbehavior=hsa, which signoff uses, the same length gave a precharged vbn 5.7 mV above the
