@@ -166,8 +166,10 @@ Stage offset over the supply range
    (``a1_loop_fs``, 64.3 deg before), and gm_reset of at least 14.95 dB (ss_cold_high). After the
    drift to vssa, sum now recovers 505 ns after pd's fall at ss_cold, which leaves a
    wake_reset_margin of 144.5 ns, the least of the five corners (``a1_wake``). The cap_ratio row
-   reads 3.9939 to 4.0026, and both drawn configurations reach SIGNOFF PASS (``final_sc`` and
-   ``final_top``).
+   reads 3.9939 to 4.0026, and both drawn configurations reach SIGNOFF PASS (``final`` and
+   ``final_top``). ``signoff run crossings/crossings.toml -j 2`` (``a1_cross_full``) ends in
+   SIGNOFF PASS, with pm_reset of at least 56.2 deg (fs_cold), gm_reset of at least 16.3 dB and
+   wake_reset_margin of at least 218.4 ns (fs_cold) at the crossings.
 
    With mismatch at ss_cold (``signoff sim crossings/mismatch.toml wake --corner ss_cold -j 2``,
    ``a1_wake_mm``) every sample wakes within 1093 to 1326 ns, but sum recovers 465 to 586 ns after
