@@ -13,17 +13,30 @@ xeninvn enb en vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 xeninvp enb en vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBN REPLICA
-* Eight unit fingers fed from vdda through a res_high_po resistor sit near the reference's own
-* current density and hold vbn there with eight times its conductance. The resistor current
-* follows (vdda - Vgs)/R and the reference roughly T/R, so the two agree except at low supply
-* and high temperature (ss_hot), where vbn starts about 3 percent low.
-xnsw ntop enb vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 80 uA, trimmed by hand for vbn within 1 mV at tt. An l of 22 met that only without
-* ngspice's HSPICE compatibility mode (hsa). Sign-off runs with it, and there l = 22 left vbn
-* 5.7 mV high.
-xnres ntop nrep vssa sky130_fd_pr__res_high_po w=0.69 l=24.4
+* A copy of the reference's beta multiplier, device for device, sets the replica current, so
+* that vbn follows the reference over supply and temperature. Its MP1 is copied eight times
+* into eight vbn units, which hold vbn with eight times the reference's conductance.
+* header in two halves, wide enough that its drop leaves vbn within 2 mV of the reference at
+* every corner (from simulation)
+xnsw1 ntop enb vdda vdda sky130_fd_pr__pfet_01v8 W=7 L=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xnsw2 ntop enb vdda vdda sky130_fd_pr__pfet_01v8 W=7 L=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xcp1 cn cp ntop vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcp2 cp cp ntop vdda sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xnmir nrep cp ntop vdda sky130_fd_pr__pfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xcn1 cn cn vssa vssa sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcn2 cp cn cs vssa sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xcrs cs vssa vssa sky130_fd_pr__res_high_po w=0.69 l=13.3
 xnrep nrep nrep vssa vssa sky130_fd_pr__nfet_01v8 W=40 L=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xnlink nrep en vbn vssa sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* COPY START-UP
+* cp is held low through power-down, so the copy starts at once when the header opens. A
+* supply ramp with en already high gets no such edge, so a weak pull-up and a sense on cn also
+* pull cp low until the copy carries about a tenth of its current.
+xcoff cp enb vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsup x enb ntop vdda sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense x cn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkick cp x vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBP REPLICA
 * Two vbp units carrying two vbn units, the reference's own ratio. The sink switches sit on

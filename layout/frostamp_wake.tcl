@@ -160,8 +160,8 @@ proc diode {name columns} {
     }
 }
 
-proc strap {name x1 x2 columns} {
-    set y [middle $name]
+proc strap {name x1 x2 columns {offset 0}} {
+    set y [expr {[middle $name] + $offset}]
     rectangle metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
     foreach i $columns {
         via via1 [column $name $i] $y 0.26 0.5
@@ -202,35 +202,70 @@ proc side_lead {name i x target offset} {
 # same net, which the order below keeps true.
 array set line {
     vbn 6.8 pd 6.8
-    psink 7.6 pre 7.6
+    psink 7.6 pre 7.6 cs 7.6
     bsink 8.4 preb 8.4
     nrep 9.2
     en 10.0
     n1 10.8 enmid 10.8
-    ng 11.6
-    vbp 12.4
-    vbrep 13.2
+    ng 11.6 x 11.6
+    vbp 12.4 cn 12.4
+    vbrep 13.2 cp 13.2
     prep 14.0
     ntop 14.8
     enb 15.6
 }
 
 # VBN REPLICA
-# xnres stands upright at the left edge on the vssa rail, its lower end on nrep and its
-# upper end on ntop
-set length 24.4
-set centre [expr {$vssa_y + $length / 2.0 + 2.63}]
-place xnres sky130_fd_pr__res_high_po_0p69 0 $centre w 0.69 l $length {*}$ring
-foreach {sign net} {-1 nrep 1 ntop} {
-    set y [expr {$centre + $sign * ($length / 2.0 + 1.0)}]
-    via via1 0 $y
-    drop 0 $y $line($net)
+# The copy of the reference and its start-up stand to the left of the eight vbn units. One
+# pfet of 20 fingers holds the copy's MP2 (column 1), its MP1 (column 3) and the mirror into
+# nrep (columns 5 to 19), which share gate and source. Sources are strapped high and drains
+# low, so that the drain leads pass below the source strap.
+# the header's halves face each other, their drains meeting on one lead between them
+pmos xnsw1 3.5 7 0.35 1
+pmos xnsw2 0.5 7 0.35 1
+foreach {name source drain} {xnsw1 1 0 xnsw2 0 1} {
+    jumper $name $source
+    side_lead $name $drain 2.0 $line(ntop) 0.1
+    gate_lead $name 0 $line(enb)
 }
 
-pmos xnsw 4.0 4 0.35 1
-jumper xnsw 1
-side_lead xnsw 0 2.6 $line(ntop) 0.1
-gate_lead xnsw 0 $line(enb)
+pmos xcopy -14.4 5 1 20
+gate_bar xcopy 0 19
+diode xcopy 1
+strap xcopy [expr {[column xcopy 0] - 0.3}] [expr {[column xcopy 20] + 0.3}] [sequence 0 20 2] 1.2
+drop [column xcopy 0] [expr {[middle xcopy] + 1.2}] $line(ntop)
+strap xcopy [expr {[column xcopy 5] - 0.3}] [expr {[column xcopy 19] + 0.3}] [sequence 5 19 2] -1.2
+drop [column xcopy 15] [expr {[middle xcopy] - 1.2}] $line(nrep)
+via via1 [column xcopy 3] [expr {[middle xcopy] - 1.2}] 0.26 0.5
+drop [column xcopy 3] [expr {[middle xcopy] - 1.2}] $line(cn)
+gate_lead xcopy 11 $line(cp)
+
+# a single finger's bar runs on over its drain column, which the diode joins
+nmos xcn1 -9.3 5 1 1
+jumper xcn1 0
+rectangle metal1 [expr {[finger xcn1 0] - 0.2}] [expr {[pad xcn1] - 0.115}] \
+    [expr {[column xcn1 1] + 0.115}] [expr {[pad xcn1] + 0.115}]
+diode xcn1 1
+gate_lead xcn1 0 $line(cn)
+
+nmos xcn2 -14.8 5 1 4
+gate_bar xcn2 0 3
+strap xcn2 [expr {[column xcn2 1] - 0.3}] [expr {[column xcn2 3] + 0.3}] {1 3} 1.2
+drop [column xcn2 3] [expr {[middle xcn2] + 1.2}] $line(cp)
+strap xcn2 [expr {[column xcn2 0] - 0.3}] [expr {[column xcn2 4] + 0.3}] {0 2 4} -1.2
+drop [column xcn2 0] [expr {[middle xcn2] - 1.2}] $line(cs)
+gate_lead xcn2 1 $line(cn)
+
+# xcrs stands upright on the vssa rail, its lower end on the rail and its upper end on cs
+set length 13.3
+set resistor_x -20.9
+set centre [expr {$vssa_y + $length / 2.0 + 2.63}]
+place xcrs sky130_fd_pr__res_high_po_0p69 $resistor_x $centre w 0.69 l $length {*}$ring
+set low [expr {$centre - $length / 2.0 - 1.0}]
+rectangle metal1 [expr {$resistor_x - 0.15}] $vssa_y [expr {$resistor_x + 0.15}] $low
+set high [expr {$centre + $length / 2.0 + 1.0}]
+via via1 $resistor_x $high
+drop $resistor_x $high $line(cs)
 
 # eight units of the reference's own 5/1 finger
 nmos xnrep 8.0 5 1 8
@@ -243,6 +278,28 @@ nmos xnlink 15.8 4 0.15 1
 side_lead xnlink 0 14.4 $line(nrep) -0.4
 side_lead xnlink 1 17.2 $line(vbn) 0.4
 gate_lead xnlink 0 $line(en)
+
+# COPY START-UP
+pmos xsup -34.0 0.42 8 1
+side_lead xsup 0 [expr {[column xsup 0] + 0.8}] $line(ntop) 0.1
+side_lead xsup 1 [expr {[column xsup 1] - 0.8}] $line(x) 0.1
+gate_lead xsup 0 $line(enb)
+
+nmos xsense -5.7 4 1 1
+jumper xsense 0
+via via1 [column xsense 1] [middle xsense] 0.26 0.5
+drop [column xsense 1] [middle xsense] $line(x)
+gate_lead xsense 0 $line(cn)
+
+nmos xkick -2.4 1 0.5 1
+jumper xkick 0
+side_lead xkick 1 -1.0 $line(cp) -0.1
+gate_lead xkick 0 $line(x)
+
+nmos xcoff 0.5 1 0.15 1
+jumper xcoff 1
+side_lead xcoff 0 -1.0 $line(cp) 0.1
+gate_lead xcoff 0 $line(enb)
 
 # FIRST-STAGE REPLICA
 # 32 fingers of the mirror's 7/1, gates down as in M3
@@ -344,15 +401,19 @@ gate_lead xenppre 0 $line(preb)
 track $line(vbn) 17.0 34.9
 track $line(psink) 22.2 30.2
 track $line(bsink) 35.1 37.9
-track $line(nrep) -0.2 14.6
+track $line(nrep) -8.2 14.6
 track $line(en) 15.6 80.0
 track $line(n1) 46.4 49.8
 track $line(ng) 52.0 53.2
 track $line(vbp) 55.6 58.1
 track $line(vbrep) 40.3 62.3
 track $line(prep) 27.6 55.6
-track $line(ntop) -0.2 2.8
-track $line(enb) 3.8 81.4
+track $line(ntop) -37.6 2.4
+track $line(enb) -34.2 81.4
+track $line(cp) -16.0 -0.8
+track $line(cn) -23.6 -5.5
+track $line(x) -30.8 -2.2
+track $line(cs) -21.1 -17.2
 track $line(pd) 71.8 75.6
 track $line(pre) 65.4 69.6
 track $line(preb) 70.2 76.4
@@ -360,9 +421,9 @@ track $line(enmid) 73.8 75.0
 
 # SUPPLIES
 # one well under every pfet
-rectangle nwell 2.6 16.2 81.6 25.6
-rectangle metal1 -1.2 -3.6 81.6 -3.015
-rectangle metal1 2.6 24.685 81.6 25.3
+rectangle nwell -40.0 16.2 81.6 25.6
+rectangle metal1 -40.0 -3.6 81.6 -3.015
+rectangle metal1 -40.0 24.685 81.6 25.3
 
 # PORTS
 label_net vssa metal1 40.0 -3.3
