@@ -58,11 +58,15 @@ def test_probe_two_pole_loop_has_no_gain_margin(toy_runs):
         measure.gain_margin(voltage_run["frequency"], measure.loop_gain(voltage_run, current_run))
 
 
-def test_voltage_injection_alone_is_not_the_loop_gain(toy_runs):
-    voltage_run, _ = toy_runs
-    tv = -voltage_run["v(xa)"] / voltage_run["v(out)"]
-    expected = analytic_loop_gain(voltage_run["frequency"])
-    assert not np.allclose(tv, expected, rtol=1e-2)
+# The toy's load is not much larger than its source impedance at the crossover, so a voltage
+# injection alone reads about 120 degrees where the loop has 68.
+def test_voltage_injection_alone_misreads_the_margin(toy_runs):
+    voltage_run, current_run = toy_runs
+    frequency = voltage_run["frequency"]
+    margin, _ = measure.phase_margin(frequency, measure.loop_gain(voltage_run, current_run))
+    voltage_only = -voltage_run["v(xa)"] / voltage_run["v(out)"]
+    misread, _ = measure.phase_margin(frequency, voltage_only)
+    assert misread - margin > 30
 
 
 def test_no_crossing_fails():

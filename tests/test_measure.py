@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 
 import measure  # noqa: E402
+import noise_post  # noqa: E402
 import settle_post  # noqa: E402
 import wake_post  # noqa: E402
 
@@ -168,9 +169,10 @@ STARTUP, WAKES, STOP = 0.1e-6, (3e-6, 14e-6), 24e-6
 PRE_DELAY, READY_DELAY, PHASE_DELAY = 200e-9, 500e-9, 530e-9
 
 
-def wake_run(final, tau, pre_delay=PRE_DELAY, ready_delay=READY_DELAY, tau_second=None):
+def wake_run(final, tau, pre_delay=PRE_DELAY, ready_delay=READY_DELAY, tau_second=None, ready_second=None):
     """Start-up wake, then two sleeps, each ended by a wake with two conversions."""
     taus = [tau, tau, tau if tau_second is None else tau_second, tau_second or tau]
+    ready_delays = [ready_delay, ready_delay, ready_delay if ready_second is None else ready_second]
     time = np.linspace(0, STOP, 240001)
     awake = [(STARTUP, 2e-6), (WAKES[0], 13e-6), (WAKES[1], STOP + 1e-9)]
     amplify = [(release + PHASE_DELAY + offset, release + PHASE_DELAY + offset + 4e-6)
@@ -182,7 +184,7 @@ def wake_run(final, tau, pre_delay=PRE_DELAY, ready_delay=READY_DELAY, tau_secon
     return {"time": time, "v(out)": out,
             "v(pd)": 1.8 - pulse(time, awake),
             "v(pre)": 1.8 - pulse(time, [(start + pre_delay, stop) for start, stop in awake]),
-            "v(ready)": pulse(time, [(start + ready_delay, stop) for start, stop in awake]),
+            "v(ready)": pulse(time, [(start + delay, stop) for (start, stop), delay in zip(awake, ready_delays)]),
             "v(phi2)": pulse(time, amplify)}
 
 
@@ -201,6 +203,14 @@ def test_wake_reports_the_slower_wake(tau_first, tau_second):
     assert figures["wake_ns"] == pytest.approx(530 + 80 * math.log(0.4 / BAND), rel=1e-2)
 
 
+@pytest.mark.parametrize("ready_first,ready_second", [(400e-9, 600e-9), (600e-9, 400e-9)])
+def test_wake_reports_the_later_ready(ready_first, ready_second):
+    figures = wake_post.measure(wake_run(1.3, TAU, ready_delay=ready_first, ready_second=ready_second))
+    assert figures["ready_low_ns"] == pytest.approx(ready_first * 1e9, abs=0.5)
+    assert figures["ready_high_ns"] == pytest.approx(ready_second * 1e9, abs=0.5)
+    assert figures["ready_ns"] == pytest.approx(600, abs=0.5)
+
+
 def test_wake_gives_no_figure_off_target():
     with pytest.raises(measure.MeasureError):
         wake_post.measure(wake_run(1.25, TAU))
@@ -211,11 +221,76 @@ def test_wake_gives_no_figure_when_pre_falls_after_ready():
         wake_post.measure(wake_run(1.3, TAU, pre_delay=600e-9))
 
 
+# pre falling 3 ns before pd, as the model's bridges can place it
+def test_wake_finds_an_early_pre_only_within_the_lead():
+    run = wake_run(1.3, TAU, pre_delay=-3e-9)
+    with pytest.raises(measure.MeasureError):
+        wake_post.wake_events(run)
+    events = wake_post.wake_events(run, pre_lead=5e-9)
+    for drift in wake_post.DRIFTS:
+        assert events[drift]["pre"] == pytest.approx(-3e-9, abs=0.5e-9)
+        assert events[drift]["ready"] == pytest.approx(READY_DELAY, abs=0.5e-9)
+
+
+def test_wake_events_unordered_accept_pre_after_ready():
+    events = wake_post.wake_events(wake_run(1.3, TAU, pre_delay=600e-9), ordered=False)
+    for drift in wake_post.DRIFTS:
+        assert events[drift]["pre"] == pytest.approx(600e-9, abs=0.5e-9)
+        assert events[drift]["ready"] == pytest.approx(READY_DELAY, abs=0.5e-9)
+
+
 def test_wake_needs_both_sleeps():
     run = wake_run(1.3, TAU)
     keep = run["time"] < 12e-6
     with pytest.raises(measure.MeasureError):
         wake_post.measure({name: column[keep] for name, column in run.items()})
+
+
+# NOISE BENCH
+def noise_folder(folder, total="2.3456700e+02", sum_v=0.9, out_v=0.9):
+    (folder / "noise_op.txt").write_text(
+        " sum             v(sum)          v(out)\n"
+        f" {sum_v:.8e}  {sum_v:.8e}  {out_v:.8e}\n")
+    (folder / "noise_total.txt").write_text(
+        " onoise_total    out_uvrms_total\n"
+        f" 2.34567000e-04  {total}\n")
+
+
+def run_noise_post(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return noise_post.main()
+
+
+def test_noise_post_known_answer(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path)
+    assert run_noise_post(tmp_path, monkeypatch) == 0
+    assert capsys.readouterr().out.strip() == "out_uvrms = 234.6"
+
+
+def test_noise_post_missing_total(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path)
+    (tmp_path / "noise_total.txt").unlink()
+    assert run_noise_post(tmp_path, monkeypatch) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_noise_post_garbled_total(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path, total="nan-ish")
+    assert run_noise_post(tmp_path, monkeypatch) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("total", ["0.00000000e+00", "-1.20000000e+01", "nan"])
+def test_noise_post_rejects_a_total_that_is_not_positive(tmp_path, monkeypatch, capsys, total):
+    noise_folder(tmp_path, total=total)
+    assert run_noise_post(tmp_path, monkeypatch) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_noise_post_checks_the_operating_point(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path, out_v=1.2)
+    assert run_noise_post(tmp_path, monkeypatch) == 1
+    assert capsys.readouterr().out == ""
 
 
 # OPERATING POINT
