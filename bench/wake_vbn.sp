@@ -3,7 +3,8 @@ frostamp_wake precharged vbn against the reference's own vbn at the same corner
 * SUPPLIES
 vdda vdda 0 pwl(0 0 10u {vdd})
 vssa vssa 0 0
-vpd pd 0 0
+* power-down from 30 us to 40 us, so that both the ramp and a release with pre high start the copy
+vpd pd 0 pwl(0 0 30u 0 30.001u {vdd} 40u {vdd} 40.001u 0)
 
 * REFERENCE
 xbias vdda vssa pd vbn_ref vbp_ref frostamp_bias
@@ -24,14 +25,36 @@ xloadm vdda n1 vdda vdda sky130_fd_pr__pfet_01v8 W=504 L=1 nf=72 ad=73.08 as=75.
 .control
 set num_threads=1
 save v(vbn) v(vbn_ref) v(vbp) v(vbp_ref)
-tran 10n 30u 0 50n
-meas tran vbn_v avg v(vbn) from=25u to=30u
-meas tran vbn_ref_v avg v(vbn_ref) from=25u to=30u
-meas tran vbp_v avg v(vbp) from=25u to=30u
-meas tran vbp_ref_v avg v(vbp_ref) from=25u to=30u
-let vbn_error_mv = (vbn_v - vbn_ref_v)*1e3
-let vbp_error_mv = (vbp_v - vbp_ref_v)*1e3
-print vbn_v vbn_ref_v vbp_v vbp_ref_v vbp_error_mv
+tran 10n 60u 0 50n
+
+* AFTER THE RAMP
+meas tran vbn_ramp avg v(vbn) from=25u to=30u
+meas tran vbn_ref_ramp avg v(vbn_ref) from=25u to=30u
+meas tran vbp_ramp avg v(vbp) from=25u to=30u
+meas tran vbp_ref_ramp avg v(vbp_ref) from=25u to=30u
+
+* AFTER THE RELEASE
+meas tran vbn_release avg v(vbn) from=55u to=60u
+meas tran vbn_ref_release avg v(vbn_ref) from=55u to=60u
+meas tran vbp_release avg v(vbp) from=55u to=60u
+meas tran vbp_ref_release avg v(vbp_ref) from=55u to=60u
+
+* RESULTS
+* Each error is the larger of the two starts, with its sign.
+let vbn_ramp_mv = (vbn_ramp - vbn_ref_ramp)*1e3
+let vbn_release_mv = (vbn_release - vbn_ref_release)*1e3
+let vbp_ramp_mv = (vbp_ramp - vbp_ref_ramp)*1e3
+let vbp_release_mv = (vbp_release - vbp_ref_release)*1e3
+let vbn_error_mv = vbn_ramp_mv
+if abs(vbn_release_mv) > abs(vbn_ramp_mv)
+  let vbn_error_mv = vbn_release_mv
+end
+let vbp_error_mv = vbp_ramp_mv
+if abs(vbp_release_mv) > abs(vbp_ramp_mv)
+  let vbp_error_mv = vbp_release_mv
+end
+print vbn_ramp vbn_ref_ramp vbn_release vbn_ref_release vbn_ramp_mv vbn_release_mv
+print vbp_ramp_mv vbp_release_mv vbp_error_mv
 print vbn_error_mv
 .endc
 
