@@ -1,7 +1,7 @@
 .subckt frostamp_wake vdda vssa pd pre vbn vbp n1 ng
 
 * ENABLE
-* en = pre and not pd, sizes by hand. Every pfet here is 0.35 um or longer, since pd and pre
+* en = pre and not pd. Every pfet here is 0.35 um or longer, since pd and pre
 * are both high through power-down.
 xpreinvn preb pre vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpreinvp preb pre vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
