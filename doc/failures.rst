@@ -128,6 +128,20 @@ vbn replica trimmed without hsa
    ngbehavior=hsa, which signoff uses, the same length gave a precharged vbn 5.7 mV above the
    reference's. The resistor went from 22 to 24.4 um, found by a sweep with hsa set.
 
+vbn replica off at ss_hot and ss_cold_high
+   The replica's current came from a resistor across its header, so it followed the supply, while
+   the reference's current is set by its beta multiplier and follows temperature. The row was run
+   at tt, ss_cold and ff_hot only. At all five corners, with the copy started both by the supply ramp
+   and by a power-down release with pre high, that design read -0.16 mV at tt, +1.08 mV at ss_cold,
+   -19.41 mV at ss_hot, -3.86 mV at ff_hot and +13.77 mV at ss_cold_high (main at commit cff1d85,
+   run in build/wake/resistor_cff1d85). The replica's current now comes from its own copy of the
+   reference's beta multiplier, device for device, with a start-up that pulls the copy's pfet gates
+   low until it carries about a tenth of its current (commit c66785d). The same testbench then reads
+   -0.72 mV at tt, -0.74 mV at ss_cold, -1.02 mV at ss_hot, -0.88 mV at ff_hot and -0.61 mV at
+   ss_cold_high, and the two starts agree within 0.001 mV (``signoff run
+   signoff/frostamp_wake.toml``, build/wake/final). vbp is not held by a row and reads up to
+   +4.49 mV from the reference's, at ss_cold.
+
 Layout
 ------
 
