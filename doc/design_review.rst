@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
 specification. Each finding below names the case that fails, and the bench or row that now covers it.
 A second set of cases came from a later reading of the plan and is entered under R9 onwards, and
-the third and fourth reviews under R16 onwards.
+the third and fourth reviews under R16 onwards, and the fifth under R31 onwards.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ A third review read the built third release against the specification, with runs
 tt, the sequencer's flow rebuilt, RTL and synthesised mutants, and the model bench. A fourth read
 the plan for the fourth and fifth releases. Their entries below are those that the fourth release
 covers. R26 (the controller's clock contract), the chopped part of R28 and the controller's parts
-of R30 come with the fifth release.
+of R30 come with the controller.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +268,85 @@ of R30 come with the fifth release.
      - Each p-well has its ring on its own body net, and the model bench lists frostamp with its
        layout, so its transistor wake runs on the flat extraction.
      - LVS of frostamp_sc; model (configured netlists)
+
+Fifth review
+------------
+
+The fifth review read the fourth release, with the whole stage drawn, against the specification,
+with runs of the settle testbench at ss, -40 C, 1.98 V and at ff_hot, the sequencer's testbench and
+flow, and the model testbench at ff_hot. Its entries below are those that the fifth release
+covers. R26 and the entries on the controller and the chopped mode (R32, R35, R38, R41, R44, R45,
+and R40's items for an integrator) come with the controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The controller's clock contract: its phases need the clock for as long as the stage is
+       awake, not only until ready.
+     - serious
+     - Open. It comes with the controller.
+     - pending until the controller is built
+   * - R31
+     - The stage's own offset missed its 2 mV at ss, -40 C, 1.98 V (+2.566 mV with low passives)
+       against -1.456 mV at ff_hot. The 4.0 mV spread is charge that the 40 um feedback switch
+       leaves on sum, and no dummy width fits it inside +-2 mV.
+     - serious
+     - A fifth locked corner, ss_cold_high (ss, 1.98 V, -40 C, low passives). @@R31FIX
+     - settle (row vos_stage) at the five corners: @@R31FIG
+   * - R33
+     - The model's offset was the bare op-amp's, so its final output sat 5.8 mV from the
+       transistors' at ff_hot, and no row compared the two levels.
+     - serious
+     - The model takes the stage offset from a block run of the drawn stage at vin = vcm and applies
+       it when phi1e falls. An own row model_level holds the model's final output within 0.8 mV of
+       the transistors'.
+     - model (row model_level): @@R33FIG
+   * - R34
+     - model_recovery compared the transistors with themselves, because the model's rail tables and
+       recovery time constant came from runs of the same drift and precharge as the judged wake.
+     - serious
+     - The recovery row is judged on cases that no parameter was fitted to: a partial drift and a
+       precharge of another length. The model takes the precharge's length from pre.
+     - model (row model_recovery): @@R34FIG
+   * - R36
+     - The release's figures came from four runs at different commits.
+     - serious
+     - Every figure of the README and the datasheet comes from one ``make signoff`` at the
+       release's final commit.
+     - @@R36FIG
+   * - R37
+     - vbn_precharge ran at tt, ss_cold and ff_hot only, and its own comment put the replica about
+       3% low at ss_hot, over its +-5 mV.
+     - serious
+     - @@R37FIX
+     - signoff/frostamp_wake.toml (row vbn_precharge) at the five corners: @@R37FIG
+   * - R39
+     - Measurements without tests: noise_post, the model testbench's pick of the worst signed
+       error, wake_post's pre_lead and ordered options, the ready delay's worst pick with unequal
+       delays, and a loop test that called no product code.
+     - minor
+     - Each has a known-answer test, both orders where a pick is made, and missing or garbled
+       input.
+     - tests/test_measure.py, tests/test_model_states.py, tests/test_loop.py
+   * - R42
+     - The slowest mismatch wake at ss_cold (1398.6 ns, sample 12) is an error frozen on Cs when
+       phi1e first falls. A rerun of the sample with sum and phi1e saved found sum within 0.1 mV of
+       its value 40.3 ns before that fall, and the wake conversion 0.78 mV low.
+     - serious
+     - Ready rises 32 cycles (640 ns) after pd's fall, and the wake testbench reports the time from
+       sum's slowest recovery to phi1e's first fall, held to at least 100 ns by an own row.
+     - wake (row wake_reset_margin) at the five corners and with mismatch at ss_cold and
+       ss_cold_high: @@R42FIG
+   * - R43
+     - A 16 um feedback switch gives about 3 kohm at ss_cold with the pmos off, which no budget
+       covered in the reset loop or the wake's reset recovery.
+     - serious
+     - pm_reset, gm_reset and the mismatch wake were rerun at the new size.
+     - loop (rows pm_reset, gm_reset): @@R43FIG
