@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ss_cold_high
 LEAVES := frostamp_opamp frostamp_bias frostamp_wake frostamp_sc
 DRAWN := $(LEAVES) frostamp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -16,8 +17,11 @@ check: test layout seq-netlist signoff
 test:
 	$(PYTHON) -m pytest -q tests sizing
 
+# the pins' capacitance and the sequencer's running current, datasheet figures that no row holds,
+# run in the same target so that one run makes every figure
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	signoff sim signoff/frostamp.toml pins seq_idd --corner $(CORNERS) --out build/signoff/datasheet
 
 # one bench at one corner while designing
 sim:

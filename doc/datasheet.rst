@@ -202,10 +202,10 @@ testbench stops the clock on the sixth edge and checks the sleep state.
      - 100
      -
      - ns
-   * - t_ready: pd's fall to ready (READY_CYCLES = 23)
-     - 459.7
-     - 459.8
-     - 459.9
+   * - t_ready: pd's fall to ready (READY_CYCLES = 32)
+     - @@
+     - @@
+     - @@
      - ns
    * - Between successive phase edges (phi1e, phi1, phi2 and back)
      - 5
@@ -250,28 +250,19 @@ noise testbenches, 10 ns (half a clock cycle) in the wake testbench, 4 us of amp
 1 us of reset in the settle testbench. The wake and settling figures are those of the
 electrical characteristics below.
 
-We placed ready from wake testbench runs at ss_cold, in which the output had drifted to vssa during
-the sleep and must first return to vcm in the reset phase. With pre held for 100 ns, sum settled
-within 0.1 mV of its reset value 400 ns after pd's fall at ss_cold and 406 ns at ss_hot, and
-within 356 to 426 ns in 12 fixed-seed mismatch samples at ss_cold. Ready at 460 ns opens phi1e
-at 470 ns, 44 ns after the slowest of these. These were ``signoff sim`` runs of the wake testbench
-at commit e9ca754, on scratch copies of the tree with the counts changed and sum saved, with the op-amp
-and reference extracted, outside CI.
-
-With the whole stage drawn, 30 fixed-seed mismatch samples at ss_cold woke in 902.8 to 1398.6 ns,
-17 of them over 1 us and all within the 2000 ns row (``signoff run crossings/mismatch.toml`` at commit 46405d8). In the
-slowest (sample 12) the wake after the drift to vssa took 1398.6 ns against 1069.1 ns after the
-drift to vdda, so the reset phase there was not settled when phi1e opened, and the margin of ready
-is used up with mismatch at ss_cold. The crossings of the specification's ranges woke in 756.5 to
-927.0 ns (``signoff run crossings/crossings.toml`` at commit 46405d8).
+Ready is placed so that phi1e first falls at least 100 ns after sum has recovered to within 0.1 mV
+of its value at that fall, after a drift to either rail. An error left on sum then is frozen on Cs
+and lasts through the first conversion. The wake testbench reports this margin (own row
+wake_reset_margin). It is @@MARGIN_MIN ns at the slowest corner (@@MARGIN_CORNER), and @@MARGIN_MM ns in the slowest of
+30 mismatch samples at ss_cold and ss_cold_high (Verification).
 
 Electrical characteristics
 --------------------------
 
 Min and max are taken over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
-resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high) and ff_hot (ff, 1.98 V, 85 C, low), and
-typ is tt. A figure given at fewer corners names them. Every figure comes from ``make signoff`` at
-commit 46405d8 unless the source says otherwise.
+resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low) and
+ss_cold_high (ss, 1.98 V, -40 C, low), and typ is tt. A figure given at fewer corners names them.
+Every figure in this datasheet comes from ``make signoff`` at commit @@X.
 
 Sources, in signoff's words:
 
@@ -425,35 +416,35 @@ Sources, in signoff's words:
      - 24.05
      - 28.76
      - uA
-     - met (run B)
+     - seq_idd testbench, no row
    * - Sequencer current, clock running, counting
      - 50 MHz
      - 26.75
      - 30.90
      - 37.35
      - uA
-     - met (run B)
+     - seq_idd testbench, no row
    * - Model wake error against the transistors (limit 10)
      - worse of the two drifts
      - 1.12
      - 1.31
      - 3.66
      - %
-     - model (ss_hot: run C)
+     - model
    * - Model reset recovery error (own limit -10 to 10)
      - pd's fall to 0.8 mV of the reset value, worse drift
      - -1.38
      - -1.38
      - 6.31
      - %
-     - model (ss_hot: run C)
+     - model
    * - Model amplification settling error (own limit -10 to 10)
      - phi2's rise to 0.8 mV of the final value, worse drift
      - -7.27
      - 3.29
      - 9.24
      - %
-     - model (ss_hot: run C)
+     - model
 
 Each drawn cell also passes its own configuration of kind analog at tt, ss_cold and ff_hot, with
 zero DRC errors (Magic's full rules and the kit's KLayout deck) and an LVS match, in
@@ -501,12 +492,6 @@ the settle testbench on the flat extraction:
      - 3.987
      - 3.92 to 4.08
 
-Run B is ``signoff sim signoff/frostamp.toml seq_idd --corner tt,ss_cold,ss_hot,ff_hot`` at
-commit b52c3eb, the testbench ``bench/seq_idd.sp`` (no row holds it). Run C is ``signoff sim
-signoff/frostamp.toml model --corner ss_hot`` at commit f6f4330, after the model testbench was
-mended to measure the reset release from pre's fall where the precharge has already done the step.
-At 46405d8 the model testbench gave no figure at ss_hot for that reason.
-
 Sequencer
 ---------
 
@@ -541,7 +526,7 @@ The self-checking testbench (``bench/seq_tb.sv``) drives reset, wake, sleep, a w
 before pre falls and one that falls between pre and ready, wake again one cycle after sleep, wake
 pulses shorter than a cycle that straddle an edge or fall between edges, reset while awake, a clock
 stopped while asleep, and a clock stopped on the sixth rising edge after wake falls, with ready high
-and during the count. It holds the documented counts (PRE_CYCLES 5, READY_CYCLES 23) and checks
+and during the count. It holds the documented counts (PRE_CYCLES 5, READY_CYCLES 32) and checks
 the order and cycle counts of pd, pre and ready against them, that pre falls before ready rises,
 and the outputs after reset, and it counts unknown outputs at every clock edge. seq_bench runs it
 three times: on the RTL with its own counts, on the RTL given PRE_CYCLES = 3 and READY_CYCLES = 7,
@@ -590,7 +575,7 @@ of model and transistors for each drift.
    * - Parameter
      - tt
      - ss_cold
-     - ss_hot (run C)
+     - ss_hot
      - ff_hot
    * - gb_mhz, running
      - 15.84
@@ -665,14 +650,6 @@ of model and transistors for each drift.
 
 The settling error at ff_hot (9.24%) has the least margin. The AC time constant is 5 to 7% longer
 than the tail of the transistors' transient step, which is most of it.
-
-Under the seq_pre_with_pd fault, which releases pre with pd, neither model nor transistors settle
-within the 4490 ns of the wake conversion at ss_cold, after either drift, so the testbench gives
-no figure, as the fault should. After the drift to vssa the transistors' output is 0.9410 V at
-ready and 1.2059 V at the end of the wake conversion, the model's 0.8968 V and 1.3104 V. After the
-drift to vdda the transistors give 0.9000 V and 1.3049 V, the model 0.9429 V and 1.1408 V. The
-model is slow too, but for a different reason in each drift (``signoff sim signoff/frostamp.toml
-model --corner ss_cold`` on a copy of commit f6f4330 with the patch applied and its layouts built).
 
 Layout and views
 ----------------
@@ -833,7 +810,7 @@ that must catch it at every corner. The figures are those of ``make signoff`` at
      - the sequencer releases pre on the same edge as pd, so the precharge never acts
      - seq_bench, 180 failures
    * - seq_ready_short
-     - READY_CYCLES cut from 23 to 12, so ready rises 240 ns after pd
+     - READY_CYCLES cut from 32 to 12, so ready rises 240 ns after pd
      - seq_bench, 178 failures
    * - seq_reset_stopping
      - the reset branch no longer clears the sleep flag, which only the routed netlist shows
@@ -891,7 +868,7 @@ Each plot comes from ``make signoff`` at commit 46405d8 (``make plots`` and ``ma
 The average supply current in duty-cycled use comes from the model at tt, sampling each wake
 2000 ns after pd falls (the wake limit), with the active and power-down currents of the idd
 testbench at tt. It does not count the precharge current above the active current, nor the
-sequencer with its clock running (30.9 uA while counting at tt, run B).
+sequencer with its clock running (@@ uA while counting at tt, Electrical characteristics).
 
 .. image:: current_rate.png
 
@@ -961,87 +938,14 @@ job of a duty-cycled stage.
   10 MHz at every corner, a slew rate of 6 V/us for the 0.4 V half step in under 70 ns, and the
   6.4 pF reset-phase load in place of a single load. The switches are transmission gates whose nmos
   sit in isolated p-wells, and the feedback switch has a switched well and charge-injection dummies.
+- The worst corner. The paper sizes at its slow parameter set because, with a fixed bias current,
+  slow devices give the least gm and GB. frostamp's currents come from a constant-gm reference,
+  which sets gm through Rs, so a slow MOS draws more current for the same gm and the MOS process
+  drops out of GB to first order, leaving Rs and Cc. The least GB then lies with high resistors
+  and capacitors, which the sizing's slow corner and the sign-off corners ss_cold and ss_hot carry.
 - The fast-wake network. The paper's op-amp never sleeps. frostamp cuts every branch current in
   power-down, and on a wake the wake network precharges vbn, vbp and both ends of Cc from replicas
   of the reference's own units while pre is high, so that the loop closes near its operating point.
-
-Why slow-slow is not the worst corner
--------------------------------------
-
-The paper sizes at its slow parameter set because, with a fixed bias current, slow devices give the
-least gm and GB. frostamp's currents come from a constant-gm reference, which sets gm through Rs. A
-slow MOS then draws more current for the same gm, and the MOS process drops out of GB to first
-order, leaving Rs and Cc. At 27 C and 1.8 V with nominal resistors and capacitors, the extracted
-op-amp at ss draws 2.0% more current than at tt and has 1.9% more GB (4.4% and 4.5% on the
-schematic). High resistors and capacitors take about 23% off GB at ss, 27 C, and with them the
-fast MOS gives the least GB. Temperature moves GB by about 1% over -40 to 85 C, in line with the
-fitted exponent.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 20 12 12 22 22
-
-   * - MOS
-     - Resistors and capacitors
-     - Supply (V)
-     - Temp. (C)
-     - Op-amp current (uA)
-     - GB (MHz)
-   * - tt
-     - nominal
-     - 1.8
-     - 27
-     - 208.58
-     - 17.17
-   * - ss
-     - nominal
-     - 1.8
-     - 27
-     - 212.81
-     - 17.49
-   * - ss
-     - high
-     - 1.8
-     - 27
-     - 180.28
-     - 13.45
-   * - ff
-     - high
-     - 1.8
-     - 27
-     - 173.74
-     - 13.00
-   * - ss
-     - high
-     - 1.62
-     - -40
-     - 146.47
-     - 12.66
-   * - ss
-     - high
-     - 1.62
-     - 85
-     - 197.53
-     - 12.75
-   * - ff
-     - high
-     - 1.62
-     - -40
-     - 141.82
-     - 12.29
-   * - ff
-     - low
-     - 1.98
-     - 85
-     - 288.87
-     - 23.09
-
-The least GB, 12.29 MHz, lies at ff with high resistors and capacitors, 1.62 V and -40 C, and is
-still above the 10 MHz that the sizing asks for. The sizing holds because its slow corner already
-carries high resistors at 1.62 V. The figures come from scratch ngspice runs outside signoff of
-the extracted op-amp and reference of commit 781d892 (the layouts of this release), open loop
-into the 2 pF load with the reference in place of an ideal bias. The current is that of the
-op-amp's own supply, and GB is its unity-gain frequency.
 
 The procedure on the paper's example
 ------------------------------------
