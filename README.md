@@ -51,7 +51,7 @@ drawn: the top level `frostamp` places the four leaves and routes them on met4 a
 Every testbench simulates the drawn cells from their extracted layouts (wiring capacitance only),
 the whole stage as the flat extraction of the top level, and the kit's standard cells (the logic
 drivers and the sequencer's routed cells) from the kit's own layouts. The table below is signoff's
-own, from `make signoff` at commit 47bec80, over the corners tt, ss_cold, ss_hot and ff_hot, with 30
+own, from `make signoff` at commit @@X, over the corners tt, ss_cold, ss_hot, ff_hot and ss_cold_high, with 30
 fixed-seed mismatch samples at tt for the two offset sigmas. Every configuration in `signoff/` ended
 in SIGNOFF PASS in that run, and the planted faults were caught. Every row is met but the stretch
 noise row, which gates nothing and is missed at ff_hot. The sequencer's rows come from its Icarus
@@ -116,8 +116,8 @@ sign-off runs (this is what CI runs):
     make check
 
 While designing, `make sim BENCH=settle CORNER=ss_cold` runs one testbench at one corner.
-`make crossings` and `make mismatch` run the crossings and the mismatch samples at ss_cold, and
-`make layout-png` redraws the layout plots in `doc/`. `make sizing-data` reruns the sizing sweeps
+`make crossings` and `make mismatch` run the crossings and the mismatch samples at ss_cold and
+ss_cold_high, and `make layout-png` redraws the layout plots in `doc/`. `make sizing-data` reruns the sizing sweeps
 (after any change to the reference) and `make sizing` prints the sizes. `make flow` takes the
 sequencer through the stock OpenROAD flow in `build/flow`, and `make seq-spice` types its routed
 cells out as `design/frostamp_seq.spice` (commit it after a change to `rtl/`). `make check` types
@@ -145,6 +145,6 @@ lists them with the row that catches each.
 | bench | ngspice testbenches, the sequencer's and the model's testbenches, the Python measurements that read their results, the cells and testbenches that the sign-off and the crossings share (`stage.toml`, `kit_cells.toml`), the extracted route capacitance for the testbenches that wire the leaves themselves (`routes.spice`), and the corners of the drawn cells' own configurations |
 | sizing | the sizing script, its sweep decks and their data, and its run on the paper's own example |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| crossings | the configurations of the crossings and of the mismatch run at ss_cold, outside CI |
+| crossings | the configurations of the crossings and of the mismatch runs at ss_cold and ss_cold_high, outside CI |
 | tests | unit tests, test cases and the planted faults |
 | doc | the datasheet with its plots and their scripts, the design review, the log of design failures, the crossings, and the layout plots |
