@@ -32,7 +32,7 @@ xmks kick pdb vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 p
 * pd inverter, L of 0.5 um against leakage with vdda across it
 xminvp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xminvn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clamps on vbn and vbp, minimum-size since they only hold the rails in power-down
+* clamps on vbn and vbp, small since they only hold the bias lines at the rails in power-down
 xmcn vbn pd vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcp vbp pdb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * x is held at vdda in power-down while xmks cuts the kick, so the kick acts as soon as pd falls
