@@ -325,7 +325,9 @@ and R40's items for an integrator) come with the controller.
      - vbn_precharge ran at tt, ss_cold and ff_hot only, and its own comment put the replica about
        3% low at ss_hot, over its +-5 mV.
      - serious
-     - @@R37FIX
+     - The replica's current comes from a copy of the reference's beta multiplier, with a start-up
+       of its own, so that it follows the reference over supply and temperature. The row runs at
+       the five corners, each started by the supply ramp and by a release with pre high.
      - signoff/frostamp_wake.toml (row vbn_precharge) at the five corners: @@R37FIG
    * - R39
      - Measurements without tests: noise_post, the model testbench's pick of the worst signed
