@@ -2,7 +2,7 @@
 
 module seq_tb #(
     parameter int PRE_CYCLES   = 5,   // the documented counts, which the design must have
-    parameter int READY_CYCLES = 32,
+    parameter int READY_CYCLES = 36,
     parameter bit SET_COUNTS   = 0    // 1 gives the design these counts instead
 );
 

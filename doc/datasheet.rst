@@ -202,7 +202,7 @@ testbench stops the clock on the sixth edge and checks the sleep state.
      - 100
      -
      - ns
-   * - t_ready: pd's fall to ready (READY_CYCLES = 32)
+   * - t_ready: pd's fall to ready (READY_CYCLES = 36)
      - @@
      - @@
      - @@
@@ -526,7 +526,7 @@ The self-checking testbench (``bench/seq_tb.sv``) drives reset, wake, sleep, a w
 before pre falls and one that falls between pre and ready, wake again one cycle after sleep, wake
 pulses shorter than a cycle that straddle an edge or fall between edges, reset while awake, a clock
 stopped while asleep, and a clock stopped on the sixth rising edge after wake falls, with ready high
-and during the count. It holds the documented counts (PRE_CYCLES 5, READY_CYCLES 32) and checks
+and during the count. It holds the documented counts (PRE_CYCLES 5, READY_CYCLES 36) and checks
 the order and cycle counts of pd, pre and ready against them, that pre falls before ready rises,
 and the outputs after reset, and it counts unknown outputs at every clock edge. seq_bench runs it
 three times: on the RTL with its own counts, on the RTL given PRE_CYCLES = 3 and READY_CYCLES = 7,
@@ -810,7 +810,7 @@ that must catch it at every corner. The figures are those of ``make signoff`` at
      - the sequencer releases pre on the same edge as pd, so the precharge never acts
      - seq_bench, 180 failures
    * - seq_ready_short
-     - READY_CYCLES cut from 32 to 12, so ready rises 240 ns after pd
+     - READY_CYCLES cut from 36 to 12, so ready rises 240 ns after pd
      - seq_bench, 178 failures
    * - seq_reset_stopping
      - the reset branch no longer clears the sleep flag, which only the routed netlist shows

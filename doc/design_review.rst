@@ -342,7 +342,7 @@ and R40's items for an integrator) come with the controller.
        phi1e first falls. A rerun of the sample with sum and phi1e saved found sum within 0.1 mV of
        its value 40.3 ns before that fall, and the wake conversion 0.78 mV low.
      - serious
-     - Ready rises 32 cycles (640 ns) after pd's fall, and the wake testbench reports the time from
+     - Ready rises 36 cycles (720 ns) after pd's fall, and the wake testbench reports the time from
        sum's slowest recovery to phi1e's first fall, held to at least 100 ns by an own row.
      - wake (row wake_reset_margin) at the five corners and with mismatch at ss_cold and
        ss_cold_high: @@R42FIG

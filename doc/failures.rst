@@ -211,9 +211,13 @@ Wake aim missed with mismatch at ss_cold
    conversion ended 0.78 mV below the next conversion's value (1.30685 V against 1.30764 V). After
    the drift to vdda sum recovered at 323.9 ns and the wake conversion ended 0.05 mV low. The error
    is frozen on Cs at phi1e's first fall, not slow settling, and the replica's mismatch does not
-   enter. Ready now rises 32 cycles (640 ns) after pd's fall, and the wake testbench reports the
+   enter. Ready moved to 32 cycles (640 ns) after pd's fall, and the wake testbench reports the
    time from sum's recovery to phi1e's first fall, held to at least 100 ns by the own row
    wake_reset_margin at every corner, crossing and mismatch sample.
+
+   The 16 um feedback switch (Stage offset over the supply range) slows the recovery of sum at
+   ss_cold, and with mismatch there sample 14 left 63.9 ns of margin at 32 cycles. Ready now rises
+   36 cycles (720 ns) after pd's fall, which adds 80 ns to every wake.
 
 Model settling from the wrong drive
    The closed amplification network's AC run first drove the op-amp input from its own ideal

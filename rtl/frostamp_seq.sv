@@ -1,12 +1,13 @@
 // Wake sequencer that orders frostamp's power-up, precharge release and ready flag.
 `timescale 1ns / 1ps
 
-// At 50 MHz the precharge lasts 100 ns and ready follows pd's fall by 640 ns. phi1e's first fall
-// then comes well over 100 ns after sum has recovered from a sleep with the output drifted to a
-// rail, since an error left on sum at that edge is frozen on Cs for the whole wake conversion.
+// At 50 MHz the precharge lasts 100 ns and ready follows pd's fall by 720 ns. phi1e's first fall
+// then comes at least 100 ns after sum has recovered from a sleep with the output drifted to a
+// rail, with mismatch at ss_cold included, since an error left on sum at that edge is frozen on
+// Cs for the whole wake conversion.
 module frostamp_seq #(
     parameter int PRE_CYCLES   = 5,   // pd fall to pre fall
-    parameter int READY_CYCLES = 32   // pd fall to ready rise
+    parameter int READY_CYCLES = 36   // pd fall to ready rise
 ) (
     input  logic clk,
     input  logic rst_n,
