@@ -175,10 +175,9 @@ Stage offset over the supply range
    ``a1_wake_mm``) every sample wakes within 1093 to 1326 ns, but sum recovers 465 to 586 ns after
    pd's fall, where the slowest sample took 429.5 ns with the 40 um switch. Sample 14 leaves only
    63.9 ns of wake_reset_margin, and the next least is 107.0 ns (sample 22). A wider switch would
-   buy recovery only with charge, which the offset budget limits, and the first fall of
-   phi1e is placed by the ready count. 35 cycles (700 ns) would leave sample 14 with 114 ns. The
-   count is in the sequencer, outside this block, so wake_reset_margin with mismatch at ss_cold
-   stays missed until it moves.
+   buy recovery only with charge, which the offset budget limits, so the ready count moved
+   instead (Wake aim missed with mismatch at ss_cold). At 36 cycles (720 ns) sample 14's recovery
+   at 586 ns leaves it 134 ns by calculation.
 
 vbn replica trimmed without hsa
    The replica's resistor had been trimmed in plain ngspice to vbn within 1 mV at tt. Under
