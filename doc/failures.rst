@@ -177,7 +177,9 @@ Stage offset over the supply range
    63.9 ns of wake_reset_margin, and the next least is 107.0 ns (sample 22). A wider switch would
    buy recovery only with charge, which the offset budget limits, so the ready count moved
    instead (Wake aim missed with mismatch at ss_cold). At 36 cycles (720 ns) sample 14's recovery
-   at 586 ns leaves it 134 ns by calculation.
+   at 586 ns leaves it 134 ns by calculation. With that count the wake testbench reads 970.9 to
+   1217.0 ns and a wake_reset_margin of at least 219.0 ns (ss_cold) at the five corners
+   (``signoff sim signoff/frostamp.toml wake --samples 0``, ``a2_wake``).
 
 vbn replica trimmed without hsa
    The replica's resistor had been trimmed in plain ngspice to vbn within 1 mV at tt. Under
