@@ -169,7 +169,7 @@ Stage offset over the supply range
    reads 3.9939 to 4.0026, and both drawn configurations reach SIGNOFF PASS (``final`` and
    ``final_top``). ``signoff run crossings/crossings.toml -j 2`` (``a1_cross_full``) ends in
    SIGNOFF PASS, with pm_reset of at least 56.2 deg (fs_cold), gm_reset of at least 16.3 dB and
-   wake_reset_margin of at least 218.4 ns (fs_cold) at the crossings.
+   wake_reset_margin of at least 218.4 ns (fs_cold, ready still at 32 cycles) at the crossings.
 
    With mismatch at ss_cold (``signoff sim crossings/mismatch.toml wake --corner ss_cold -j 2``,
    ``a1_wake_mm``) every sample wakes within 1093 to 1326 ns, but sum recovers 465 to 586 ns after
