@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
+The plan was reviewed before any circuit was drawn, by reading and calculation against the
 specification. Each finding below names the case that fails, and the bench or row that now covers it.
 A second set of cases came from a later reading of the plan and is entered under R9 onwards, and
 the third and fourth reviews under R16 onwards, and the fifth under R31 onwards.
