@@ -1,7 +1,3 @@
-"""Model bench: block runs give the real-number model its parameters, and the model's wake-up
-time, reset recovery and amplification settling are compared with the transistors' in the wake
-testbench's own deck."""
-
 import os
 import re
 import subprocess
@@ -34,6 +30,14 @@ EDGE_GUARD = 10e-9       # final values end this far ahead of the next input edg
 SEQUENCE_MATCH = 5e-9    # the model's and the transistors' logic edges, bridges and buffers apart
 RAIL_STEP = 1e-9         # time step of the rail tables
 
+# The recovery row is judged on wakes that no block run saw. The sleeps last 3 us and out drifts
+# only part way to each rail, and a 30 ns clock stretches the sequencer's precharge to 150 ns.
+RECOVERY_CHANGES = {"tclk": "30n", "tlag": "300n", "twake0": "100n", "tsleep1": "1.5u", "twake1": "4.5u",
+                    "tsleep2": "6u", "twake2": "9u", "tdrift_on": "0.5u", "tdrift_off": "2u",
+                    "drift_low": "0.3", "drift_high": "{vdd-0.3}"}
+RECOVERY_STOP = "10.2u"
+RECOVERY = "recovery"    # run folder of the recovery cases, inside the bench's
+
 
 class RunError(Exception):
     pass
@@ -60,6 +64,20 @@ def write_stimulus(folder, events):
     with open(os.path.join(folder, STIMULUS), "w") as handle:
         for when, signal, value in events:
             handle.write(f"{when:.6f} {signal} {value:.6f}\n")
+
+
+def with_parameters(text, changes, stop):
+    """A deck with new values for some of its .param names and a new stop time for its tran."""
+    for name, value in changes.items():
+        pattern = rf"^(\.param\b[^\n]*?\s){name}=(\{{[^}}\n]*\}}|\S+)"
+        text, count = re.subn(pattern, lambda match: f"{match.group(1)}{name}={value}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasureError(f"the deck sets {name} {count} times, not once")
+    text, count = re.subn(r"^(\s*tran\s+\S+\s+)\S+", lambda match: f"{match.group(1)}{stop}", text,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise MeasureError(f"the deck has {count} tran lines, not one")
+    return text
 
 
 # RUNS
@@ -230,6 +248,34 @@ def amplification_figures(folder):
     return {"tau_amp_ns": closed_loop_tau(sweep["frequency"], response) * 1e9}
 
 
+def stage_offset_parameters(folder, header, netlist, pre_ns):
+    block(folder, "stage_offset", header, netlist, ["stage_offset.txt"], {"tpre": pre_ns * 1e-9})
+    return stage_offset_figures(folder)
+
+
+def stage_offset_figures(folder):
+    """out less vcm at the end of the amplification, with vin at vcm."""
+    run_ = read_wrdata(os.path.join(folder, "stage_offset.txt"), ["v(out)", "v(vcm)", "v(phi1e)", "v(phi2)"])
+    time, out = run_["time"], run_["v(out)"] - run_["v(vcm)"]
+    starts = edges(time, run_["v(phi2)"], rising=True)
+    if len(edges(time, run_["v(phi1e)"], rising=False)) != 1 or len(starts) != 1:
+        raise MeasureError("stage_offset.txt: expected one fall of phi1e and one rise of phi2")
+    final = final_value(time, out, time[-1])
+    # out leaks slowly at the hot corners, so settled is within the band from halfway on.
+    if settle_time(time, out, starts[0], time[-1], final) > (time[-1] - starts[0]) / 2:
+        raise MeasureError("stage_offset.txt: out has not settled in the first half of the amplification")
+    return {"stage_out_v": final}
+
+
+def switch_offset(parameters):
+    """The stage's input-referred offset, over the model's closed-loop gain, and the part of it that
+    the model adds when phi1e falls, beyond the op-amp's own offset."""
+    gain = parameters["cs_pf"] / parameters["cf_pf"]
+    beta = parameters["cf_pf"] / (parameters["cf_pf"] + parameters["cs_pf"] + parameters["cin_pf"])
+    vos_stage = parameters["stage_out_v"] * (1 + 1 / (parameters["a0"] * beta)) / gain
+    return {"vos_stage_v": vos_stage, "vos_switch_v": vos_stage - parameters["vos_v"] / gain}
+
+
 def rail_parameters(folder, header, netlist, pre_ns, bias_ns):
     block(folder, "reset_rails", header, netlist,
           [f"reset_{kind}_{rail}.txt" for kind in ("rail", "release") for rail in ("low", "high")],
@@ -299,19 +345,40 @@ def wake_times(path):
     return events, unsettled
 
 
-def compare(model, transistors):
-    """Relative error of the model's wake-up time for each drift, in percent, once both have
-    seen the same sequence."""
+def same_sequence(model, transistors):
     if sorted(model) != sorted(transistors):
         raise MeasureError("the model and the transistors were woken after different drifts")
-    error = {}
     for name in model:
         for event in ("release", "pre", "ready"):
             if abs(model[name][event] - transistors[name][event]) > SEQUENCE_MATCH:
                 raise MeasureError(f"the {name} wake's {event} is at {model[name][event]:.5g} s in the model and "
                                    f"{transistors[name][event]:.5g} s in the transistors")
-        error[name] = abs(model[name]["wake"] - transistors[name]["wake"]) / transistors[name]["wake"] * 100
-    return error
+
+
+def compare(model, transistors):
+    """Relative error of the model's wake-up time for each drift, in percent, once both have
+    seen the same sequence."""
+    same_sequence(model, transistors)
+    return {name: abs(model[name]["wake"] - transistors[name]["wake"]) / transistors[name]["wake"] * 100
+            for name in model}
+
+
+def recovery_times(path):
+    """Reset recovery of each wake after the start-up, with its release and pre's and ready's delays."""
+    run_ = read_wrdata(path, wake_post.COLUMNS)
+    time, out = run_["time"], run_["v(out)"]
+    releases = edges(time, run_["v(pd)"], rising=False)
+    if len(releases) != 1 + len(wake_post.DRIFTS):
+        raise MeasureError(f"{os.path.basename(path)}: expected three power-down releases, found {len(releases)}")
+    readies = edges(time, run_["v(ready)"], rising=True)
+    pre_falls = edges(time, run_["v(pre)"], rising=False)
+    cases = {}
+    for drift, release in zip(wake_post.DRIFTS, releases[1:]):
+        ready = wake_post.first_after(readies, release, time[-1], "ready")
+        pre = wake_post.first_after(pre_falls, release - SEQUENCE_MATCH, ready, "pre release")
+        cases[drift] = {"release": release, "pre": pre - release, "ready": ready - release,
+                        "recovery": settle_time(time, out, release, ready, final_value(time, out, ready))}
+    return cases
 
 
 def part_times(path):
@@ -339,13 +406,64 @@ def signed_errors(model, transistors, part):
             for drift in transistors}
 
 
+def worst_error(errors):
+    """The signed error of largest magnitude, the first of equals."""
+    return worst(list(errors.values()), key=abs)
+
+
+def recovery_figures(model_path, transistor_path):
+    """Recovery error of each case that no block run saw, and the worse of them."""
+    model = recovery_times(model_path)
+    transistors = recovery_times(transistor_path)
+    same_sequence(model, transistors)
+    error = signed_errors(model, transistors, "recovery")
+    figures = {"recovery_error_pct": worst_error(error)}
+    for drift in error:
+        figures[f"recovery_error_{drift}_pct"] = error[drift]
+        figures[f"model_recovery_{drift}_ns"] = model[drift]["recovery"] * 1e9
+        figures[f"transistor_recovery_{drift}_ns"] = transistors[drift]["recovery"] * 1e9
+        figures[f"precharge_{drift}_ns"] = transistors[drift]["pre"] * 1e9
+    return figures
+
+
+def wake_part_figures(model_path, transistor_path):
+    """Settling error of each wake, and the wake's own recovery, which is shown only: it follows the
+    block runs' whole drift and precharge."""
+    model = part_times(model_path)
+    transistors = part_times(transistor_path)
+    figures = {}
+    for part, shown in (("settling", "settling"), ("recovery", "recovery_wake")):
+        error = signed_errors(model, transistors, part)
+        if part == "settling":
+            figures["settling_error_pct"] = worst_error(error)
+        for drift in error:
+            figures[f"{shown}_error_{drift}_pct"] = error[drift]
+            figures[f"model_{shown}_{drift}_ns"] = model[drift][part] * 1e9
+            figures[f"transistor_{shown}_{drift}_ns"] = transistors[drift][part] * 1e9
+    return figures
+
+
+def level_figures(model, transistors):
+    """The model's final output less the transistors' in millivolts, each wake and the worse."""
+    if sorted(model) != sorted(transistors):
+        raise MeasureError("the model and the transistors were woken after different drifts")
+    level = {drift: (model[drift]["final"] - transistors[drift]["final"]) * 1e3 for drift in transistors}
+    figures = {"level_error_mv": worst_error(level)}
+    for drift in level:
+        figures[f"level_error_{drift}_mv"] = level[drift]
+        figures[f"model_final_{drift}_v"] = model[drift]["final"]
+        figures[f"transistor_final_{drift}_v"] = transistors[drift]["final"]
+    return figures
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
-    folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    folder, header, netlist = (os.path.abspath(os.environ[name])
+                               for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     with open(WAKE_DECK) as handle:
         wake_deck = handle.read()
@@ -354,6 +472,11 @@ def main():
     if len(outputs) != 1:
         raise MeasureError(f"the wake deck writes {len(outputs)} waveform files, not one")
     write_stimulus(folder, deck["events"])
+    recovery_folder = os.path.join(folder, RECOVERY)
+    os.makedirs(recovery_folder, exist_ok=True)
+    recovery_deck = with_parameters(wake_deck, RECOVERY_CHANGES, RECOVERY_STOP)
+    recovery_stimulus = stimulus(recovery_deck, vdd)
+    write_stimulus(recovery_folder, recovery_stimulus["events"])
 
     # The transistor wake is the longest run, so it goes first, beside the block runs.
     transistors = spice(folder, "wake", build_deck(wake_deck, header, netlist), outputs, wait=False)
@@ -365,6 +488,8 @@ def main():
         parameters.update(capacitor_parameters(folder, header, netlist))
         parameters.update(amplification_parameters(folder, header, netlist))
         parameters.update(rail_parameters(folder, header, netlist, pre_ns, parameters["t_bias_ns"]))
+        parameters.update(stage_offset_parameters(folder, header, netlist, pre_ns))
+        spice(recovery_folder, "recovery", build_deck(recovery_deck, header, netlist), outputs)
     finally:
         process, log = transistors
         if sys.exc_info()[0] is not None:
@@ -381,7 +506,10 @@ def main():
     model["slew_v_per_s"] = parameters["slew_rise_v_per_s"]
     model["slew_fall_v_per_s"] = parameters["slew_fall_v_per_s"]
     model["cin_pf"] = parameters["cin_opamp_pf"] + parameters["csum_pf"]
-    model["rail_file"] = RAILS
+    model["bias_precharge_ns"] = pre_ns
+    offsets = switch_offset({**model, "stage_out_v": parameters["stage_out_v"]})
+    model["vos_switch_v"] = offsets["vos_switch_v"]
+    model["rail_file"] = os.path.join(folder, RAILS)
     print_figures({
         "gb_mhz": model["gb_hz"] / 1e6,
         "slew_v_per_us": parameters["slew_v_per_s"] / 1e6,
@@ -392,6 +520,8 @@ def main():
         "gb_pre_mhz": parameters["gb_pre_hz"] / 1e6,
         "vos_mv": model["vos_v"] * 1e3,
         "vos_pre_mv": model["vos_pre_v"] * 1e3,
+        "vos_stage_mv": offsets["vos_stage_v"] * 1e3,
+        "vos_switch_mv": model["vos_switch_v"] * 1e3,
         "t_bias_ns": model["t_bias_ns"],
         "t_bias_cold_ns": model["t_bias_cold_ns"],
         "tau_amp_ns": model["tau_amp_ns"],
@@ -411,23 +541,19 @@ def main():
         "ready_ns": ready_ns,
     })
     icarus(folder, {**model, **testbench_parameters(deck), "vdd_v": vdd}, "model", ["model.txt"])
+    icarus(recovery_folder, {**model, **testbench_parameters(recovery_stimulus), "vdd_v": vdd}, "model",
+           ["model.txt"])
 
     # COMPARISON
-    # The worse of the two drift cases is the figure. The parts come first, since they have a
-    # figure even when a wake does not settle in its conversion.
-    model_parts = part_times(os.path.join(folder, "model.txt"))
-    transistor_parts = part_times(os.path.join(folder, outputs[0]))
-    parts = {}
-    for part in ("recovery", "settling"):
-        error = signed_errors(model_parts, transistor_parts, part)
-        parts[f"{part}_error_pct"] = worst(list(error.values()), key=abs)
-        for drift in error:
-            parts[f"{part}_error_{drift}_pct"] = error[drift]
-            parts[f"model_{part}_{drift}_ns"] = model_parts[drift][part] * 1e9
-            parts[f"transistor_{part}_{drift}_ns"] = transistor_parts[drift][part] * 1e9
-    print_figures(parts)
+    # The parts and the level come first, since they have a figure even when a wake does not
+    # settle in its conversion.
     model_wakes, model_unsettled = wake_times(os.path.join(folder, "model.txt"))
     transistor_wakes, transistor_unsettled = wake_times(os.path.join(folder, outputs[0]))
+    print_figures({**recovery_figures(os.path.join(recovery_folder, "model.txt"),
+                                      os.path.join(recovery_folder, outputs[0])),
+                   **wake_part_figures(os.path.join(folder, "model.txt"), os.path.join(folder, outputs[0])),
+                   **level_figures(model_wakes, transistor_wakes)})
+
     for drift in wake_post.DRIFTS:
         print(f"model wake {drift}: {model_wakes[drift]['wake'] * 1e9:.1f} ns, "
               f"transistors {transistor_wakes[drift]['wake'] * 1e9:.1f} ns", file=sys.stderr)

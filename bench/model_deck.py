@@ -1,5 +1,3 @@
-"""The stimulus of a wake deck, read from its parameters and sources, for the model's testbench."""
-
 import re
 
 from measure import MeasureError

@@ -1,5 +1,3 @@
-"""Parameters of the real-number model from the block runs' waveforms and sweeps."""
-
 import math
 
 import numpy as np

@@ -30,7 +30,8 @@ MODEL = {"gb_mhz": ("gb_hz", 1e6), "slew_rise_v_per_us": ("slew_v_per_s", 1e6),
          "cf_pf": ("cf_pf", 1.0), "cin_pf": ("cin_pf", 1.0), "tau_amp_ns": ("tau_amp_ns", 1.0),
          "slew_reset_rise_v_per_us": ("slew_reset_rise_v_per_s", 1e6),
          "slew_reset_fall_v_per_us": ("slew_reset_fall_v_per_s", 1e6),
-         "tau_reset_rise_ns": ("tau_reset_rise_ns", 1.0), "tau_reset_fall_ns": ("tau_reset_fall_ns", 1.0)}
+         "tau_reset_rise_ns": ("tau_reset_rise_ns", 1.0), "tau_reset_fall_ns": ("tau_reset_fall_ns", 1.0),
+         "vos_switch_mv": ("vos_switch_v", 1e-3), "pre_ns": ("bias_precharge_ns", 1.0)}
 
 # INPUTS
 def figures(path, names):
@@ -79,7 +80,8 @@ def record(folder, parameters, period_ns, awake_ns, count):
 def target(parameters):
     beta = parameters["cf_pf"] / (parameters["cf_pf"] + parameters["cs_pf"] + parameters["cin_pf"])
     gain = parameters["cs_pf"] / parameters["cf_pf"]
-    return VCM + (parameters["vos_v"] + gain * (VIN - VCM)) / (1 + 1 / (parameters["a0"] * beta))
+    deviation = parameters["vos_v"] + gain * (parameters["vos_switch_v"] + VIN - VCM)
+    return VCM + deviation / (1 + 1 / (parameters["a0"] * beta))
 
 
 # PLOT

@@ -10,9 +10,10 @@ module frostamp_model #(
     parameter real   gb_pre_hz               = 3.3e6,
     parameter real   vos_v                   = 0.0,
     parameter real   vos_pre_v               = 0.0,     // follower output less vcm in precharge
+    parameter real   vos_switch_v            = 0.0,     // stage offset beyond the op-amp's, added at phi1e's fall
     parameter real   t_bias_ns               = 10.0,    // later of pd's and pre's fall to the bias settled
     parameter real   t_bias_cold_ns          = 1000.0,  // the same without a full precharge
-    parameter real   precharge_ns            = 100.0,   // PRE_CYCLES of a 20 ns clock
+    parameter real   bias_precharge_ns       = 100.0,   // pre's length in the block run that gave t_bias_ns
     parameter real   cs_pf                   = 4.0,
     parameter real   cf_pf                   = 1.0,
     parameter real   cin_pf                  = 0.45,    // op-amp input and the rest of sum
@@ -156,23 +157,30 @@ module frostamp_model #(
         pre_rise_ns = pre === 1'b1 ? $realtime : -1.0;
         precharged = 1'b0;
         if (pre !== 1'b1)
-            start_bias_timer();
+            start_bias_timer(0.0);
     end
 
     always @(posedge pre)
         pre_rise_ns = $realtime;
 
+    // The precharge's share is the time pre was high over the block run's. A share below 1 leaves
+    // the bias between the two block runs, so its wait is interpolated from the full precharge's
+    // to the cold start's, and the output holds until then.
     always @(negedge pre)
-        if (pd === 1'b0) begin
-            precharged = pre_rise_ns >= 0.0 && $realtime - pre_rise_ns >= precharge_ns - TIME_EPS;
-            start_bias_timer();
+        if (pd === 1'b0) begin : precharge_share
+            real share;
+
+            share = pre_rise_ns >= 0.0 ? ($realtime - pre_rise_ns) / bias_precharge_ns : 0.0;
+            if (share > 1.0)
+                share = 1.0;
+            precharged = share >= 1.0 - TIME_EPS / bias_precharge_ns;
+            start_bias_timer(precharged ? 1.0 : share);
         end
 
-    // A pre that never ran its full count leaves the bias to start up on its own.
-    task automatic start_bias_timer();
+    task automatic start_bias_timer(input real share);
         real wait_ns;
 
-        wait_ns = precharged ? t_bias_ns : t_bias_cold_ns;
+        wait_ns = share * t_bias_ns + (1.0 - share) * t_bias_cold_ns;
         bias_up_ns = $realtime + wait_ns;
         fork
             begin
@@ -194,11 +202,12 @@ module frostamp_model #(
 
     // SAMPLES
     real plate_sampled = 0.0;  // bottom plate when phi1e fell
-    real sum_sampled = 0.0;    // sum, then equal to out
+    real sum_sampled = 0.0;    // out before phi1e fell, less the switch's charge
 
+    // The feedback switch's charge moves sum as it opens, and the amplification gains it up.
     always @(negedge phi1e) begin
         plate_sampled = phi1 === 1'b1 ? vin : vcm;
-        sum_sampled = level_now();
+        sum_sampled = level_now() - vos_switch_v;
     end
 
     // SEGMENT

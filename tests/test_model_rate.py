@@ -9,8 +9,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import current_rate  # noqa: E402
 import measure  # noqa: E402
 
-PARAMETERS = {"gb_hz": 16e6, "slew_v_per_s": 8e6, "a0": 15000.0, "a_pre": 16.0, "vos_v": 0.0, "t_bias_ns": 10.0,
-              "cs_pf": 4.0, "cf_pf": 1.0, "cin_pf": 0.5}
+PARAMETERS = {"gb_hz": 16e6, "slew_v_per_s": 8e6, "a0": 15000.0, "a_pre": 16.0, "vos_v": 0.0, "vos_switch_v": 0.3e-3,
+              "t_bias_ns": 10.0, "cs_pf": 4.0, "cf_pf": 1.0, "cin_pf": 0.5}
 
 
 def test_figures_from_a_log(tmp_path):

@@ -11,9 +11,10 @@ sys.path.insert(0, os.path.dirname(__file__))
 
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+import model_deck  # noqa: E402
 import model_extract  # noqa: E402
 import wake_post  # noqa: E402
-from test_model import PARAMETERS, model_run  # noqa: E402
+from test_model import PARAMETERS, model_run, write_columns  # noqa: E402
 
 MODEL = os.path.join(model_bench.ROOT, "model", "frostamp_model.sv")
 
@@ -53,14 +54,20 @@ def test_output_holds_without_a_precharge_until_the_bias_is_up(tmp_path):
         assert abs(measure.value_at(time, out, release + 350e-9) - drift) > 0.05
 
 
-def test_short_precharge_takes_the_bias_time_without_one(tmp_path):
-    _, run = model_run(tmp_path, precharge_ns=120.0, t_bias_cold_ns=300.0, gb_pre_hz=1.0)
+def test_short_precharge_takes_a_share_of_the_cold_bias_time(tmp_path):
+    _, run = model_run(tmp_path, bias_precharge_ns=200.0, t_bias_ns=10.0, t_bias_cold_ns=300.0, gb_pre_hz=1.0)
     time, out = run["time"], run["v(out)"]
     for release in release_times(run):
-        # pre falls 100 ns after pd, and the output holds until 400 ns
+        # pre falls after half the block run's precharge, so the bias is up 155 ns later
         held = measure.value_at(time, out, release + 120e-9)
-        assert measure.value_at(time, out, release + 380e-9) == pytest.approx(held, abs=1e-9)
-        assert abs(measure.value_at(time, out, release + 500e-9) - held) > 0.05
+        assert measure.value_at(time, out, release + 250e-9) == pytest.approx(held, abs=1e-9)
+        assert abs(measure.value_at(time, out, release + 400e-9) - held) > 0.05
+
+
+def test_precharge_longer_than_the_block_runs_counts_as_full(tmp_path):
+    _, full = model_run(tmp_path, t_bias_cold_ns=300.0, gb_pre_hz=1.0)
+    _, longer = model_run(tmp_path, bias_precharge_ns=40.0, t_bias_cold_ns=300.0, gb_pre_hz=1.0)
+    assert longer["v(out)"] == pytest.approx(full["v(out)"], abs=1e-9)
 
 
 def test_full_precharge_moves_at_the_precharge_rate(tmp_path):
@@ -178,6 +185,12 @@ def test_signed_errors_keep_their_sign():
     assert error == pytest.approx({"low": -10.0, "high": 20.0})
 
 
+@pytest.mark.parametrize("errors,expected", [({"low": -6.0, "high": 4.0}, -6.0), ({"high": 4.0, "low": -6.0}, -6.0),
+                                             ({"low": 6.0, "high": -4.0}, 6.0), ({"high": -4.0, "low": 6.0}, 6.0)])
+def test_worst_error_is_the_largest_magnitude_with_its_sign(errors, expected):
+    assert model_bench.worst_error(errors) == expected
+
+
 def test_parts_of_the_model_wake(tmp_path):
     _, run = model_run(tmp_path, slew_v_per_s=8e6)
     parts = model_bench.part_times(str(tmp_path / "model.txt"))
@@ -188,3 +201,194 @@ def test_parts_of_the_model_wake(tmp_path):
         assert 0 < parts[drift]["recovery"] < wakes[drift]["ready"]
         assert parts[drift]["settling"] == pytest.approx(wakes[drift]["wake"] - start, abs=1e-9)
 
+
+# STAGE OFFSET
+def test_switch_offset_from_the_stage_run():
+    parameters = {"cs_pf": 4.0, "cf_pf": 1.0, "cin_pf": 0.5, "a0": 1e4, "vos_v": 0.4e-3, "stage_out_v": 4e-3}
+    offsets = model_bench.switch_offset(parameters)
+    closed = 4.0 / (1 + 5.5 / 1e4)
+    assert offsets["vos_stage_v"] == pytest.approx(4e-3 / closed, rel=1e-9)
+    assert offsets["vos_switch_v"] == pytest.approx(4e-3 / closed - 0.1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("switch", [-1.5e-3, 0.8e-3])
+def test_model_at_vin_equal_to_vcm_gives_back_its_switch_offset(tmp_path, switch):
+    _, run = model_run(tmp_path, vin_v=0.9, vos_switch_v=switch)
+    end = measure.edges(run["time"], run["v(phi2)"], rising=False)[-1]
+    out = measure.final_value(run["time"], run["v(out)"], end)
+    offsets = model_bench.switch_offset({**PARAMETERS, "stage_out_v": out - 0.9})
+    assert offsets["vos_switch_v"] == pytest.approx(switch, abs=1e-6)
+
+
+def test_switch_offset_moves_the_final_value(tmp_path):
+    _, plain = model_run(tmp_path)
+    _, offset = model_run(tmp_path, vos_switch_v=1e-3)
+    end = measure.edges(plain["time"], plain["v(phi2)"], rising=False)[-1]
+    gain = PARAMETERS["cs_pf"] / PARAMETERS["cf_pf"]
+    shift = (measure.final_value(offset["time"], offset["v(out)"], end)
+             - measure.final_value(plain["time"], plain["v(out)"], end))
+    assert shift == pytest.approx(gain * 1e-3, rel=1e-3)
+
+
+# RECOVERY CASES
+DECK_TEXT = """title
+.param twake0=100n tsleep1=3u
+.param drift_high={vdd}
+tran 0.2n 42.9u 0 2n
+"""
+
+
+def test_deck_parameters_are_changed_in_place():
+    text = model_bench.with_parameters(DECK_TEXT, {"tsleep1": "1.5u", "drift_high": "{vdd-0.3}"}, "10u")
+    assert ".param twake0=100n tsleep1=1.5u\n" in text
+    assert ".param drift_high={vdd-0.3}\n" in text
+    assert "tran 0.2n 10u 0 2n\n" in text
+
+
+@pytest.mark.parametrize("changes", [{"twake": "1u"}, {"wake0": "1u"}])
+def test_deck_parameter_change_needs_the_exact_name(changes):
+    with pytest.raises(measure.MeasureError, match="not once"):
+        model_bench.with_parameters(DECK_TEXT, changes, "10u")
+
+
+def test_recovery_cases_drift_part_way_and_precharge_longer(tmp_path):
+    with open(model_bench.WAKE_DECK) as handle:
+        text = model_bench.with_parameters(handle.read(), model_bench.RECOVERY_CHANGES, model_bench.RECOVERY_STOP)
+    deck = model_deck.stimulus(text, 1.8)
+    model_bench.write_stimulus(str(tmp_path), deck["events"])
+    model_bench.icarus(str(tmp_path), {**PARAMETERS, **model_bench.testbench_parameters(deck), "vdd_v": 1.8}, "model",
+                       ["model.txt"])
+    run = measure.read_wrdata(str(tmp_path / "model.txt"), wake_post.COLUMNS)
+    cases = model_bench.recovery_times(str(tmp_path / "model.txt"))
+    for drift, level in (("low", 0.3), ("high", 1.5)):
+        assert measure.value_at(run["time"], run["v(out)"], cases[drift]["release"] - 1e-9) == pytest.approx(level)
+        assert cases[drift]["pre"] == pytest.approx(150e-9, abs=1e-9)
+        assert 0 < cases[drift]["recovery"] < cases[drift]["ready"]
+
+
+def test_level_figures_take_the_worse_wake_with_its_sign():
+    transistors = {"low": {"final": 1.3000}, "high": {"final": 1.3000}}
+    for order in (("low", "high"), ("high", "low")):
+        model = {drift: {"final": level} for drift, level in zip(order, (1.3004, 1.2993))}
+        figures = model_bench.level_figures(model, transistors)
+        assert figures["level_error_mv"] == pytest.approx(-0.7, abs=1e-9)
+        assert figures[f"level_error_{order[0]}_mv"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_level_figures_need_the_same_wakes():
+    with pytest.raises(measure.MeasureError):
+        model_bench.level_figures({"low": {"final": 1.3}}, {"low": {"final": 1.3}, "high": {"final": 1.3}})
+
+
+def write_stage_offset(path, offset, tau=40e-9):
+    time = np.linspace(0, 7.1e-6, 7101)
+    phi1e = np.where(time < 3e-6, 1.8, 0.0)
+    phi2 = np.where(time < 3.02e-6, 0.0, 1.8)
+    elapsed = np.clip(time - 3.02e-6, 0, None)
+    out = 0.9 + offset + 0.2 * np.exp(-elapsed / tau) * (time >= 3.02e-6)
+    write_columns(path, ["time", "v(out)", "v(vcm)", "v(phi1e)", "v(phi2)"],
+                  [time, out, np.full(time.shape, 0.9), phi1e, phi2])
+
+
+def test_stage_offset_is_out_less_vcm_at_the_end(tmp_path):
+    write_stage_offset(tmp_path / "stage_offset.txt", -5.7e-3)
+    assert model_bench.stage_offset_figures(str(tmp_path))["stage_out_v"] == pytest.approx(-5.7e-3, abs=1e-9)
+
+
+def test_stage_offset_fails_when_out_has_not_settled(tmp_path):
+    write_stage_offset(tmp_path / "stage_offset.txt", -5.7e-3, tau=1e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        model_bench.stage_offset_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_stage_offset_fails_on_a_bad_file(tmp_path, damage):
+    path = tmp_path / "stage_offset.txt"
+    if damage == "garbled":
+        write_stage_offset(path, -5.7e-3)
+        lines = path.read_text().splitlines()
+        lines[5000] = lines[5000].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        model_bench.stage_offset_figures(str(tmp_path))
+
+
+# The start-up wake, then two wakes from 0.3 V and 1.5 V whose out settles exponentially after
+# pd's fall, with pre falling 150 ns and ready rising 460 ns after it.
+RELEASES = (0.2e-6, 4.5e-6, 9e-6)
+SLEEPS = (1.5e-6, 6e-6)
+RECOVERY_TAU = 20e-9
+
+
+def write_recovery(path, taus=(RECOVERY_TAU, RECOVERY_TAU)):
+    time = np.linspace(0, 10.2e-6, 20401)
+    pd = np.full(time.shape, 1.8)
+    pre = np.full(time.shape, 1.8)
+    ready = np.zeros(time.shape)
+    out = np.full(time.shape, 0.9)
+    for release, sleep in zip(RELEASES, SLEEPS + (time[-1] + 1,)):
+        awake = (time >= release) & (time < sleep)
+        pd[awake] = 0.0
+        pre[awake & (time >= release + 150e-9)] = 0.0
+        ready[awake & (time >= release + 460e-9)] = 1.8
+    for release, level, tau in zip(RELEASES[1:], (0.3, 1.5), taus):
+        out[(time >= release - 1e-6) & (time < release)] = level
+        after = time >= release
+        out[after] = 0.9 + (level - 0.9) * np.exp(-(time[after] - release) / tau)
+    write_columns(path, ["time"] + wake_post.COLUMNS, [time, out, pd, pre, ready, np.zeros(time.shape)])
+
+
+def test_recovery_times_of_a_known_wake(tmp_path):
+    write_recovery(tmp_path / "wake.txt")
+    cases = model_bench.recovery_times(str(tmp_path / "wake.txt"))
+    assert sorted(cases) == sorted(wake_post.DRIFTS)
+    for drift, release, step in (("low", RELEASES[1], 0.6), ("high", RELEASES[2], 0.6)):
+        assert cases[drift]["release"] == pytest.approx(release, abs=1e-9)
+        assert cases[drift]["pre"] == pytest.approx(150e-9, abs=1e-9)
+        assert cases[drift]["ready"] == pytest.approx(460e-9, abs=1e-9)
+        expected = RECOVERY_TAU * math.log(step / measure.SETTLE_BAND)
+        assert cases[drift]["recovery"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("slower", ["low", "high"])
+def test_recovery_figures_take_the_worse_case_with_its_sign(tmp_path, slower):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "transistors").mkdir()
+    taus = tuple(1.5 * RECOVERY_TAU if drift == slower else 0.9 * RECOVERY_TAU for drift in wake_post.DRIFTS)
+    write_recovery(tmp_path / "model" / "wake.txt", taus)
+    write_recovery(tmp_path / "transistors" / "wake.txt")
+    figures = model_bench.recovery_figures(str(tmp_path / "model" / "wake.txt"),
+                                           str(tmp_path / "transistors" / "wake.txt"))
+    assert figures["recovery_error_pct"] == pytest.approx(50.0, abs=0.5)
+    faster = "high" if slower == "low" else "low"
+    assert figures[f"recovery_error_{faster}_pct"] == pytest.approx(-10.0, abs=0.5)
+
+
+def test_recovery_cases_need_every_wake(tmp_path):
+    write_recovery(tmp_path / "wake.txt")
+    run = measure.read_wrdata(str(tmp_path / "wake.txt"), wake_post.COLUMNS)
+    keep = run["time"] < 8e-6
+    write_columns(tmp_path / "short.txt", ["time"] + wake_post.COLUMNS,
+                  [run["time"][keep]] + [run[name][keep] for name in wake_post.COLUMNS])
+    with pytest.raises(measure.MeasureError, match="power-down releases"):
+        model_bench.recovery_times(str(tmp_path / "short.txt"))
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_recovery_cases_fail_on_a_bad_file(tmp_path, damage):
+    path = tmp_path / "wake.txt"
+    if damage == "garbled":
+        write_recovery(path)
+        lines = path.read_text().splitlines()
+        lines[9000] = " ".join(lines[9000].split()[:-1])
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        model_bench.recovery_times(str(path))
+
+
+def test_recovery_sequences_must_match(tmp_path):
+    write_recovery(tmp_path / "wake.txt")
+    cases = model_bench.recovery_times(str(tmp_path / "wake.txt"))
+    shifted = {drift: {**case, "pre": case["pre"] + 10e-9} for drift, case in cases.items()}
+    with pytest.raises(measure.MeasureError, match="pre"):
+        model_bench.same_sequence(shifted, cases)
