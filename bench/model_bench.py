@@ -28,7 +28,8 @@ OPERATING_BAND = {"run": 50e-3, "pre": 0.4}
 INPUT_AT_HZ = 1e6        # frequency of the capacitance readings
 EDGE_GUARD = 10e-9       # final values end this far ahead of the next input edge
 SEQUENCE_MATCH = 5e-9    # the model's and the transistors' logic edges, bridges and buffers apart
-RAIL_STEP = 1e-9         # time step of the rail tables
+RAIL_STEP = 1e-9         # time step of the precharge tables
+RAIL_LEVELS = (0, 25, 50, 75, 100)  # start levels of the precharge tables, in percent of the supply
 
 # The recovery row is judged on wakes that no block run saw. The sleeps last 3 us and out drifts
 # only part way to each rail, and a 30 ns clock stretches the sequencer's precharge to 150 ns.
@@ -278,27 +279,30 @@ def switch_offset(parameters):
 
 def rail_parameters(folder, header, netlist, pre_ns, bias_ns):
     block(folder, "reset_rails", header, netlist,
-          [f"reset_{kind}_{rail}.txt" for kind in ("rail", "release") for rail in ("low", "high")],
+          [f"reset_rail_{level}.txt" for level in RAIL_LEVELS] + [f"reset_release_{rail}.txt" for rail in ("low", "high")],
           {"tpre": pre_ns * 1e-9})
     return {**rail_figures(folder), **release_figures(folder, bias_ns)}
 
 
 def rail_figures(folder):
-    """Write the precharge response from each rail for the model, and return its ends."""
-    tables = {}
-    for rail in ("low", "high"):
-        run_ = read_wrdata(os.path.join(folder, f"reset_rail_{rail}.txt"), ["v(out)", "v(pd)"])
+    """Write the precharge response from each start level for the model, and return the rails' ends."""
+    tables = []
+    for level in RAIL_LEVELS:
+        name = f"reset_rail_{level}.txt"
+        run_ = read_wrdata(os.path.join(folder, name), ["v(out)", "v(pd)"])
         releases = edges(run_["time"], run_["v(pd)"], rising=False)
         if len(releases) != 1:
-            raise MeasureError(f"reset_rail_{rail}.txt: expected one fall of pd, found {len(releases)}")
-        tables[rail] = rail_table(run_["time"], run_["v(out)"], releases[0], RAIL_STEP)
-    if not tables["low"][-1] < tables["high"][-1]:
+            raise MeasureError(f"{name}: expected one fall of pd, found {len(releases)}")
+        tables.append(rail_table(run_["time"], run_["v(out)"], releases[0], RAIL_STEP))
+    if any(later[0] <= earlier[0] for earlier, later in zip(tables, tables[1:])):
+        raise MeasureError("the precharge tables do not start in the order of their levels")
+    if not tables[0][-1] < tables[-1][-1]:
         raise MeasureError("the response from vssa ends above the one from vdda")
     with open(os.path.join(folder, RAILS), "w") as handle:
-        for rail, table in tables.items():
-            for index, level in enumerate(table):
-                handle.write(f"{rail} {index * RAIL_STEP * 1e9:.3f} {level:.6f}\n")
-    return {"rail_low_end_v": tables["low"][-1], "rail_high_end_v": tables["high"][-1]}
+        for index, table in enumerate(tables):
+            for point, level in enumerate(table):
+                handle.write(f"{index} {point * RAIL_STEP * 1e9:.3f} {level:.6f}\n")
+    return {"rail_low_end_v": tables[0][-1], "rail_high_end_v": tables[-1][-1]}
 
 
 def release_figures(folder, bias_ns):

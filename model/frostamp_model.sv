@@ -22,7 +22,7 @@ module frostamp_model #(
     parameter real   slew_reset_fall_v_per_s = 0.0,
     parameter real   tau_reset_rise_ns       = 0.0,     // running reset network, 0 for 1/(2 pi GB)
     parameter real   tau_reset_fall_ns       = 0.0,
-    parameter        rail_file               = "",      // precharge response from each rail, "" for none
+    parameter        rail_file               = "",      // precharge response from several start levels, "" for none
     parameter real   step_ns                 = 1.0      // output refresh while it moves
 ) (
     input  real  vdda,
@@ -52,6 +52,7 @@ module frostamp_model #(
     localparam real SETTLED_V = 1.0e-6;  // refresh stops this close to the target
     localparam real TIME_EPS = 1.0e-3;   // ns, below the 1 ps precision
     localparam int  RAIL_POINTS = 2048;
+    localparam int  RAIL_TABLES = 8;
 
     typedef enum {OFF, PRECHARGE, BIASING, RUNNING} state_t;
     typedef enum {HOLD, PULL, REPLAY} motion_t;
@@ -80,71 +81,62 @@ module frostamp_model #(
         if (phi1e === 1'b0)
             $error("frostamp_model: pre moved while phi1e is low");
 
-    // PRECHARGE RESPONSE FROM EACH RAIL
-    // Output from pd's fall with the phases in reset and pre high, one table a rail, on a
-    // uniform time grid.
-    real rail_low [0:RAIL_POINTS-1];
-    real rail_high[0:RAIL_POINTS-1];
+    // PRECHARGE RESPONSE FROM EACH START LEVEL
+    // Output from pd's fall with the phases in reset and pre high, one table a level at which the
+    // output was left in power-down, on a uniform time grid. The tables are in order of their
+    // first point, the start level.
+    real rail_level[0:RAIL_TABLES-1][0:RAIL_POINTS-1];
+    int  rail_tables = 0;
     int  rail_count = 0;
     real rail_step_ns = 1.0;
 
     initial if (rail_file != "") begin : read_rails
         integer file;
-        int     count_low, count_high;
-        string  name;
+        int     counts[0:RAIL_TABLES-1];
+        int     table_;
         real    when, level;
 
         file = $fopen(rail_file, "r");
         if (file == 0)
             $fatal(1, "frostamp_model: cannot open %0s", rail_file);
-        count_low = 0;
-        count_high = 0;
-        while ($fscanf(file, "%s %f %f\n", name, when, level) == 3) begin
-            if (name == "low" && count_low < RAIL_POINTS) begin
-                if (count_low == 1)
+        foreach (counts[index])
+            counts[index] = 0;
+        while ($fscanf(file, "%d %f %f\n", table_, when, level) == 3) begin
+            if (table_ < 0 || table_ >= RAIL_TABLES)
+                $fatal(1, "frostamp_model: %0s names table %0d", rail_file, table_);
+            if (counts[table_] < RAIL_POINTS) begin
+                if (table_ == 0 && counts[0] == 1)
                     rail_step_ns = when;
-                rail_low[count_low] = level;
-                count_low++;
-            end else if (name == "high" && count_high < RAIL_POINTS) begin
-                rail_high[count_high] = level;
-                count_high++;
+                rail_level[table_][counts[table_]] = level;
+                counts[table_]++;
             end
+            if (table_ >= rail_tables)
+                rail_tables = table_ + 1;
         end
         $fclose(file);
-        if (count_low != count_high || count_low < 2)
-            $fatal(1, "frostamp_model: %0s holds %0d and %0d points", rail_file, count_low, count_high);
-        rail_count = count_low;
+        rail_count = counts[0];
+        if (rail_tables < 2 || rail_count < 2)
+            $fatal(1, "frostamp_model: %0s holds %0d tables", rail_file, rail_tables);
+        for (int index = 0; index < rail_tables; index++) begin
+            if (counts[index] != rail_count)
+                $fatal(1, "frostamp_model: %0s holds %0d and %0d points", rail_file, rail_count, counts[index]);
+            if (index > 0 && rail_level[index][0] <= rail_level[index - 1][0])
+                $fatal(1, "frostamp_model: %0s starts its tables out of order", rail_file);
+        end
     end
 
-    function automatic real rail_at(input bit high, input real when_ns);
+    function automatic real table_at(input int table_, input real when_ns);
         real position;
         int  index;
 
         position = when_ns / rail_step_ns;
         if (position <= 0.0)
-            return high ? rail_high[0] : rail_low[0];
+            return rail_level[table_][0];
         index = $rtoi(position);
         if (index >= rail_count - 1)
-            return high ? rail_high[rail_count - 1] : rail_low[rail_count - 1];
+            return rail_level[table_][rail_count - 1];
         position = position - index;
-        return high ? rail_high[index] + position * (rail_high[index + 1] - rail_high[index])
-                    : rail_low[index] + position * (rail_low[index + 1] - rail_low[index]);
-    endfunction
-
-    // Time on a rail's table where it first reaches level, 0 for a level at or beyond its rail.
-    function automatic real rail_time(input bit high, input real level);
-        real previous, level_here;
-
-        for (int index = 0; index < rail_count; index++) begin
-            level_here = high ? rail_high[index] : rail_low[index];
-            if (high ? level_here <= level : level_here >= level) begin
-                if (index == 0)
-                    return 0.0;
-                previous = high ? rail_high[index - 1] : rail_low[index - 1];
-                return rail_step_ns * (index - 1 + (level - previous) / (level_here - previous));
-            end
-        end
-        return rail_step_ns * (rail_count - 1);
+        return rail_level[table_][index] + position * (rail_level[table_][index + 1] - rail_level[table_][index]);
     endfunction
 
     // STATE
@@ -152,8 +144,12 @@ module frostamp_model #(
     real    bias_up_ns = 0.0;
     bit     precharged = 1'b0;
     state_t state = OFF;
+    real    release_ns = 0.0;     // pd's fall
+    real    release_v = 0.0;      // output left by the power-down
 
     always @(negedge pd) begin
+        release_ns = $realtime;
+        release_v = out;
         pre_rise_ns = pre === 1'b1 ? $realtime : -1.0;
         precharged = 1'b0;
         if (pre !== 1'b1)
@@ -212,15 +208,17 @@ module frostamp_model #(
 
     // SEGMENT
     // The output follows one closed-form segment from each event to the next: a pull towards
-    // a target at rate (target - out)/tau clamped to the slew rate, or a replay of a rail's table.
+    // a target at rate (target - out)/tau clamped to the slew rate, or a replay of the precharge
+    // tables.
     motion_t motion = HOLD;
     real     start_ns = 0.0;
     real     start_v = 0.0;
     real     target = 0.0;
     real     tau_ns = 1.0;
     real     slew = 1.0;          // V per ns
-    real     replay_from_ns = 0.0;
-    bit      replay_high = 1'b0;
+    real     replay_from_ns = 0.0;  // segment start after pd's fall
+    int      replay_lower = 0;      // table below the release level
+    real     replay_share = 0.0;    // the next table's share
     bit      moving = 1'b0;
     int      segment_key = -1;
 
@@ -232,7 +230,8 @@ module frostamp_model #(
             HOLD:
                 return start_v;
             REPLAY:
-                return rail_at(replay_high, replay_from_ns + elapsed);
+                return (1.0 - replay_share) * table_at(replay_lower, replay_from_ns + elapsed)
+                       + replay_share * table_at(replay_lower + 1, replay_from_ns + elapsed);
             default: begin
                 error = target - start_v;
                 linear = slew * tau_ns;
@@ -293,19 +292,24 @@ module frostamp_model #(
         slew = to >= start_v ? rise : fall;
     endtask
 
-    // Replay the rail's table from where it first reaches the output, or pull towards the
-    // precharge point from between the two tables' ends.
+    // A release level between two tables' starts replays a mix of both, weighted by level, from the
+    // time since pd's fall. Without tables the output pulls towards the precharge point.
     task automatic replay_or_pull(input real tau);
-        if (rail_count > 0 && start_v <= rail_low[rail_count - 1]) begin
-            motion = REPLAY;
-            replay_high = 1'b0;
-            replay_from_ns = rail_time(1'b0, start_v);
-        end else if (rail_count > 0 && start_v >= rail_high[rail_count - 1]) begin
-            motion = REPLAY;
-            replay_high = 1'b1;
-            replay_from_ns = rail_time(1'b1, start_v);
-        end else
+        if (rail_count == 0) begin
             pull(vcm + vos_pre_v, tau, tau, SLEW_RISE, SLEW_FALL);
+            return;
+        end
+        motion = REPLAY;
+        replay_from_ns = start_ns - release_ns;
+        replay_lower = 0;
+        replay_share = 0.0;
+        for (int index = 0; index < rail_tables - 1; index++)
+            if (release_v > rail_level[index][0]) begin
+                replay_lower = index;
+                replay_share = (release_v - rail_level[index][0]) / (rail_level[index + 1][0] - rail_level[index][0]);
+            end
+        if (replay_share > 1.0)
+            replay_share = 1.0;
     endtask
 
     task automatic update();

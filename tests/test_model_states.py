@@ -14,7 +14,7 @@ import model_bench  # noqa: E402
 import model_deck  # noqa: E402
 import model_extract  # noqa: E402
 import wake_post  # noqa: E402
-from test_model import PARAMETERS, model_run, write_columns  # noqa: E402
+from test_model import DECK, PARAMETERS, model_run, write_columns  # noqa: E402
 
 MODEL = os.path.join(model_bench.ROOT, "model", "frostamp_model.sv")
 
@@ -79,18 +79,48 @@ def test_full_precharge_moves_at_the_precharge_rate(tmp_path):
         assert measure.value_at(time, out, release + 80e-9) == pytest.approx(expected, abs=2e-3)
 
 
-def test_precharge_replays_each_rail(tmp_path):
-    times = np.arange(0, 1001) * 1e-9
-    low = 0.85 * (1 - np.exp(-times / 200e-9))
-    high = 0.85 + 0.95 * np.exp(-times / 50e-9)
-    with open(tmp_path / "rails.txt", "w") as handle:
-        for name, table in (("low", low), ("high", high)):
-            for when, level in zip(times, table):
-                handle.write(f"{name} {when * 1e9:.3f} {level:.6f}\n")
+def write_tables(path, tables):
+    with open(path, "w") as handle:
+        for index, table in enumerate(tables):
+            for point, level in enumerate(table):
+                handle.write(f"{index} {point:.3f} {level:.6f}\n")
+
+
+PRECHARGE_TIMES = np.arange(0, 1001) * 1e-9
+PRECHARGE_TABLES = (0.85 * (1 - np.exp(-PRECHARGE_TIMES / 200e-9)),
+                    0.9 - 0.05 * (1 - np.exp(-PRECHARGE_TIMES / 100e-9)),
+                    0.85 + 0.95 * np.exp(-PRECHARGE_TIMES / 50e-9))
+
+
+def test_precharge_replays_the_table_of_each_rail(tmp_path):
+    write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
     _, run = model_run(tmp_path, rail_file="rails.txt", t_bias_ns=1e5)
     time, out = run["time"], run["v(out)"]
-    for release, table in zip(release_times(run), (low, high)):
+    for release, table in zip(release_times(run), (PRECHARGE_TABLES[0], PRECHARGE_TABLES[2])):
         assert measure.value_at(time, out, release + 300e-9) == pytest.approx(table[300], abs=2e-3)
+
+
+def test_precharge_mixes_the_tables_around_a_partial_drift(tmp_path):
+    write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
+    deck = model_deck.stimulus(model_bench.with_parameters(DECK, model_bench.RECOVERY_CHANGES,
+                                                           model_bench.RECOVERY_STOP), 1.8)
+    model_bench.write_stimulus(str(tmp_path), deck["events"])
+    model_bench.icarus(str(tmp_path), {**PARAMETERS, **model_bench.testbench_parameters(deck), "vdd_v": 1.8,
+                                       "rail_file": "rails.txt", "t_bias_ns": 1e5}, "model", ["model.txt"])
+    run = measure.read_wrdata(str(tmp_path / "model.txt"), wake_post.COLUMNS)
+    time, out = run["time"], run["v(out)"]
+    low, middle, high = PRECHARGE_TABLES
+    # the drifts to 0.3 V and 1.5 V sit a third of the way between two tables' starts
+    for release, drift, expected in zip(release_times(run), (0.3, 1.5), (low[200] * 2 / 3 + middle[200] / 3,
+                                                                         middle[200] / 3 + high[200] * 2 / 3)):
+        assert measure.value_at(time, out, release) == pytest.approx(drift, abs=2e-3)
+        assert measure.value_at(time, out, release + 200e-9) == pytest.approx(expected, abs=2e-3)
+
+
+def test_precharge_tables_out_of_order_stop_the_model(tmp_path):
+    write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES[::-1])
+    with pytest.raises(model_bench.RunError, match="out of order"):
+        model_run(tmp_path, rail_file="rails.txt")
 
 
 # CHOPPED CONVERSION
