@@ -19,6 +19,7 @@ SOURCES = [os.path.join(ROOT, path) for path in
 TOP = "frostamp_model_tb"
 STIMULUS = "model_stimulus.txt"
 RAILS = "model_rails.txt"
+RELEASES = "model_releases.txt"
 
 # Op-amp output from 0.9 V at the open-loop operating point. In precharge the gain is only 6 to 25
 # and pre pulls n1 towards its replica, so the output sits up to about 0.25 V off (sf, -40 C), as
@@ -279,29 +280,40 @@ def switch_offset(parameters):
 
 def rail_parameters(folder, header, netlist, pre_ns, bias_ns):
     block(folder, "reset_rails", header, netlist,
-          [f"reset_rail_{level}.txt" for level in RAIL_LEVELS] + [f"reset_release_{rail}.txt" for rail in ("low", "high")],
-          {"tpre": pre_ns * 1e-9})
+          [f"reset_{kind}_{level}.txt" for kind in ("rail", "release") for level in RAIL_LEVELS], {"tpre": pre_ns * 1e-9})
     return {**rail_figures(folder), **release_figures(folder, bias_ns)}
 
 
-def rail_figures(folder):
-    """Write the precharge response from each start level for the model, and return the rails' ends."""
+def level_tables(folder, kind, edge):
+    """Output of each start level's run from pd's or pre's fall, in the order of the levels."""
     tables = []
     for level in RAIL_LEVELS:
-        name = f"reset_rail_{level}.txt"
-        run_ = read_wrdata(os.path.join(folder, name), ["v(out)", "v(pd)"])
-        releases = edges(run_["time"], run_["v(pd)"], rising=False)
-        if len(releases) != 1:
-            raise MeasureError(f"{name}: expected one fall of pd, found {len(releases)}")
-        tables.append(rail_table(run_["time"], run_["v(out)"], releases[0], RAIL_STEP))
+        name = f"reset_{kind}_{level}.txt"
+        run_ = read_wrdata(os.path.join(folder, name), ["v(out)", edge])
+        falls = edges(run_["time"], run_[edge], rising=False)
+        if len(falls) != 1:
+            raise MeasureError(f"{name}: expected one fall of {edge[2:-1]}, found {len(falls)}")
+        tables.append(rail_table(run_["time"], run_["v(out)"], falls[0], RAIL_STEP))
+    return tables
+
+
+def write_tables(path, tables):
+    with open(path, "w") as handle:
+        for index, table in enumerate(tables):
+            for point, level in enumerate(table):
+                handle.write(f"{index} {point * RAIL_STEP * 1e9:.3f} {level:.6f}\n")
+
+
+def rail_figures(folder):
+    """Write the precharge response from each start level, and the response from pre's fall,
+    for the model, and return the rails' ends."""
+    tables = level_tables(folder, "rail", "v(pd)")
     if any(later[0] <= earlier[0] for earlier, later in zip(tables, tables[1:])):
         raise MeasureError("the precharge tables do not start in the order of their levels")
     if not tables[0][-1] < tables[-1][-1]:
         raise MeasureError("the response from vssa ends above the one from vdda")
-    with open(os.path.join(folder, RAILS), "w") as handle:
-        for index, table in enumerate(tables):
-            for point, level in enumerate(table):
-                handle.write(f"{index} {point * RAIL_STEP * 1e9:.3f} {level:.6f}\n")
+    write_tables(os.path.join(folder, RAILS), tables)
+    write_tables(os.path.join(folder, RELEASES), level_tables(folder, "release", "v(pre)"))
     return {"rail_low_end_v": tables[0][-1], "rail_high_end_v": tables[-1][-1]}
 
 
@@ -309,12 +321,13 @@ def release_figures(folder, bias_ns):
     """Slew rate and time constant of the running reset network from each rail, from the bias's
     settling after pre's fall to the end of the run."""
     figures = {}
-    for rail, direction, rising in (("low", "rise", True), ("high", "fall", False)):
-        run_ = read_wrdata(os.path.join(folder, f"reset_release_{rail}.txt"), ["v(out)", "v(pd)", "v(pre)"])
+    for level, direction, rising in ((RAIL_LEVELS[0], "rise", True), (RAIL_LEVELS[-1], "fall", False)):
+        name = f"reset_release_{level}.txt"
+        run_ = read_wrdata(os.path.join(folder, name), ["v(out)", "v(pd)", "v(pre)"])
         time, out = run_["time"], run_["v(out)"]
         falls = edges(time, run_["v(pre)"], rising=False)
         if len(falls) != 1:
-            raise MeasureError(f"reset_release_{rail}.txt: expected one fall of pre, found {len(falls)}")
+            raise MeasureError(f"{name}: expected one fall of pre, found {len(falls)}")
         start = falls[0] + bias_ns * 1e-9
         final = final_value(time, out, time[-1])
         # Where the precharge has left the output within the band by the time the bias is up
@@ -514,6 +527,7 @@ def main():
     offsets = switch_offset({**model, "stage_out_v": parameters["stage_out_v"]})
     model["vos_switch_v"] = offsets["vos_switch_v"]
     model["rail_file"] = os.path.join(folder, RAILS)
+    model["release_file"] = os.path.join(folder, RELEASES)
     print_figures({
         "gb_mhz": model["gb_hz"] / 1e6,
         "slew_v_per_us": parameters["slew_v_per_s"] / 1e6,

@@ -108,6 +108,7 @@ def main(model_run, idd_run, output, run_name):
     model = figures(os.path.join(model_run, "command.log"), list(MODEL) + ["ready_ns"])
     parameters = {name: model[figure] * scale for figure, (name, scale) in MODEL.items()}
     parameters["rail_file"] = os.path.abspath(os.path.join(model_run, model_bench.RAILS))
+    parameters["release_file"] = os.path.abspath(os.path.join(model_run, model_bench.RELEASES))
     idd = figures(os.path.join(idd_run, "run.log"), ["active_ua", "pd_na"])
     wake_limit, settle_limit = limit("wake"), limit("settle")
 

@@ -23,6 +23,7 @@ module frostamp_model #(
     parameter real   tau_reset_rise_ns       = 0.0,     // running reset network, 0 for 1/(2 pi GB)
     parameter real   tau_reset_fall_ns       = 0.0,
     parameter        rail_file               = "",      // precharge response from several start levels, "" for none
+    parameter        release_file            = "",      // reset after a full precharge from the same levels, "" for none
     parameter real   step_ns                 = 1.0      // output refresh while it moves
 ) (
     input  real  vdda,
@@ -55,7 +56,7 @@ module frostamp_model #(
     localparam int  RAIL_TABLES = 8;
 
     typedef enum {OFF, PRECHARGE, BIASING, RUNNING} state_t;
-    typedef enum {HOLD, PULL, REPLAY} motion_t;
+    typedef enum {HOLD, PULL, REPLAY, RELEASE} motion_t;
 
     // SUPPLY AND TIMING CHECKS
     // Misuse is reported and the model carries on, so that a chip simulation shows every case.
@@ -81,51 +82,71 @@ module frostamp_model #(
         if (phi1e === 1'b0)
             $error("frostamp_model: pre moved while phi1e is low");
 
-    // PRECHARGE RESPONSE FROM EACH START LEVEL
-    // Output from pd's fall with the phases in reset and pre high, one table a level at which the
-    // output was left in power-down, on a uniform time grid. The tables are in order of their
-    // first point, the start level.
-    real rail_level[0:RAIL_TABLES-1][0:RAIL_POINTS-1];
+    // RESPONSE FROM EACH START LEVEL
+    // Output with the phases in reset, one table a level at which the output was left in
+    // power-down, on a uniform time grid: from pd's fall with pre held high (the precharge
+    // tables), and from pre's fall after a full precharge (the release tables, from PRECHARGE_FIRST
+    // on). The tables are in order of their start levels.
+    localparam int PRECHARGE_FIRST = 0;
+    localparam int RELEASE_FIRST = RAIL_TABLES;
+
+    real rail_level[0:2*RAIL_TABLES-1][0:RAIL_POINTS-1];
     int  rail_tables = 0;
-    int  rail_count = 0;
+    int  rail_count = 0;      // points in each precharge table
+    int  release_count = 0;   // and in each release table
     real rail_step_ns = 1.0;
 
-    initial if (rail_file != "") begin : read_rails
+    task automatic read_tables(input string path, input int first, output int tables, output int points,
+                               output real step_ns);
         integer file;
         int     counts[0:RAIL_TABLES-1];
         int     table_;
         real    when, level;
 
-        file = $fopen(rail_file, "r");
+        file = $fopen(path, "r");
         if (file == 0)
-            $fatal(1, "frostamp_model: cannot open %0s", rail_file);
+            $fatal(1, "frostamp_model: cannot open %0s", path);
         foreach (counts[index])
             counts[index] = 0;
+        tables = 0;
+        step_ns = 1.0;
         while ($fscanf(file, "%d %f %f\n", table_, when, level) == 3) begin
             if (table_ < 0 || table_ >= RAIL_TABLES)
-                $fatal(1, "frostamp_model: %0s names table %0d", rail_file, table_);
+                $fatal(1, "frostamp_model: %0s names table %0d", path, table_);
             if (counts[table_] < RAIL_POINTS) begin
                 if (table_ == 0 && counts[0] == 1)
-                    rail_step_ns = when;
-                rail_level[table_][counts[table_]] = level;
+                    step_ns = when;
+                rail_level[first + table_][counts[table_]] = level;
                 counts[table_]++;
             end
-            if (table_ >= rail_tables)
-                rail_tables = table_ + 1;
+            if (table_ >= tables)
+                tables = table_ + 1;
         end
         $fclose(file);
-        rail_count = counts[0];
-        if (rail_tables < 2 || rail_count < 2)
-            $fatal(1, "frostamp_model: %0s holds %0d tables", rail_file, rail_tables);
-        for (int index = 0; index < rail_tables; index++) begin
-            if (counts[index] != rail_count)
-                $fatal(1, "frostamp_model: %0s holds %0d and %0d points", rail_file, rail_count, counts[index]);
-            if (index > 0 && rail_level[index][0] <= rail_level[index - 1][0])
+        points = counts[0];
+        if (tables < 2 || points < 2)
+            $fatal(1, "frostamp_model: %0s holds %0d tables", path, tables);
+        for (int index = 0; index < tables; index++)
+            if (counts[index] != points)
+                $fatal(1, "frostamp_model: %0s holds %0d and %0d points", path, points, counts[index]);
+    endtask
+
+    initial if (rail_file != "") begin : read_rails
+        int  tables;
+        real step_ns;
+
+        read_tables(rail_file, PRECHARGE_FIRST, rail_tables, rail_count, rail_step_ns);
+        for (int index = 1; index < rail_tables; index++)
+            if (rail_level[index][0] <= rail_level[index - 1][0])
                 $fatal(1, "frostamp_model: %0s starts its tables out of order", rail_file);
+        if (release_file != "") begin
+            read_tables(release_file, RELEASE_FIRST, tables, release_count, step_ns);
+            if (tables != rail_tables || step_ns != rail_step_ns)
+                $fatal(1, "frostamp_model: %0s and %0s hold different tables", rail_file, release_file);
         end
     end
 
-    function automatic real table_at(input int table_, input real when_ns);
+    function automatic real table_at(input int table_, input int points, input real when_ns);
         real position;
         int  index;
 
@@ -133,10 +154,19 @@ module frostamp_model #(
         if (position <= 0.0)
             return rail_level[table_][0];
         index = $rtoi(position);
-        if (index >= rail_count - 1)
-            return rail_level[table_][rail_count - 1];
+        if (index >= points - 1)
+            return rail_level[table_][points - 1];
         position = position - index;
         return rail_level[table_][index] + position * (rail_level[table_][index + 1] - rail_level[table_][index]);
+    endfunction
+
+    // The tables around the level that the power-down left, mixed by that level.
+    int  replay_lower = 0;    // table below the level
+    real replay_share = 0.0;  // the next table's share
+
+    function automatic real mixed_at(input int first, input int points, input real when_ns);
+        return (1.0 - replay_share) * table_at(first + replay_lower, points, when_ns)
+               + replay_share * table_at(first + replay_lower + 1, points, when_ns);
     endfunction
 
     // STATE
@@ -147,14 +177,32 @@ module frostamp_model #(
     real    release_ns = 0.0;     // pd's fall
     real    release_v = 0.0;      // output left by the power-down
 
+    real    pre_fall_ns = -1.0;   // pre's fall after a full precharge, until phi1e first falls
+    int     segment_key = -1;     // state and phases of the segment, -1 to start a new one
+
     always @(negedge pd) begin
         release_ns = $realtime;
         release_v = out;
         pre_rise_ns = pre === 1'b1 ? $realtime : -1.0;
+        pre_fall_ns = -1.0;
         precharged = 1'b0;
+        choose_tables(out);
         if (pre !== 1'b1)
             start_bias_timer(0.0);
     end
+
+    task automatic choose_tables(input real level);
+        replay_lower = 0;
+        replay_share = 0.0;
+        for (int index = 0; index < rail_tables - 1; index++)
+            if (level > rail_level[PRECHARGE_FIRST + index][0]) begin
+                replay_lower = index;
+                replay_share = (level - rail_level[PRECHARGE_FIRST + index][0])
+                               / (rail_level[PRECHARGE_FIRST + index + 1][0] - rail_level[PRECHARGE_FIRST + index][0]);
+            end
+        if (replay_share > 1.0)
+            replay_share = 1.0;
+    endtask
 
     always @(posedge pre)
         pre_rise_ns = $realtime;
@@ -171,6 +219,10 @@ module frostamp_model #(
                 share = 1.0;
             precharged = share >= 1.0 - TIME_EPS / bias_precharge_ns;
             start_bias_timer(precharged ? 1.0 : share);
+            if (precharged && release_count > 0) begin
+                pre_fall_ns = $realtime;
+                segment_key = -1;
+            end
         end
 
     task automatic start_bias_timer(input real share);
@@ -204,23 +256,23 @@ module frostamp_model #(
     always @(negedge phi1e) begin
         plate_sampled = phi1 === 1'b1 ? vin : vcm;
         sum_sampled = level_now() - vos_switch_v;
+        pre_fall_ns = -1.0;
     end
 
     // SEGMENT
     // The output follows one closed-form segment from each event to the next: a pull towards
-    // a target at rate (target - out)/tau clamped to the slew rate, or a replay of the precharge
-    // tables.
+    // a target at rate (target - out)/tau clamped to the slew rate, or a replay of the mixed
+    // precharge or release tables.
     motion_t motion = HOLD;
     real     start_ns = 0.0;
     real     start_v = 0.0;
     real     target = 0.0;
     real     tau_ns = 1.0;
     real     slew = 1.0;          // V per ns
-    real     replay_from_ns = 0.0;  // segment start after pd's fall
-    int      replay_lower = 0;      // table below the release level
-    real     replay_share = 0.0;    // the next table's share
+    real     replay_from_ns = 0.0;  // segment start after pd's or pre's fall
+    real     release_offset = 0.0;  // output at pre's fall less the release tables' start
+    real     release_tau = 1.0;
     bit      moving = 1'b0;
-    int      segment_key = -1;
 
     function automatic real segment_value(input real now_ns);
         real elapsed, error, linear, ramp_ns;
@@ -230,8 +282,10 @@ module frostamp_model #(
             HOLD:
                 return start_v;
             REPLAY:
-                return (1.0 - replay_share) * table_at(replay_lower, replay_from_ns + elapsed)
-                       + replay_share * table_at(replay_lower + 1, replay_from_ns + elapsed);
+                return mixed_at(PRECHARGE_FIRST, rail_count, replay_from_ns + elapsed);
+            RELEASE:
+                return mixed_at(RELEASE_FIRST, release_count, replay_from_ns + elapsed)
+                       + release_offset * $exp(-(replay_from_ns + elapsed) / release_tau);
             default: begin
                 error = target - start_v;
                 linear = slew * tau_ns;
@@ -254,6 +308,10 @@ module frostamp_model #(
                 return 1'b1;
             REPLAY:
                 return replay_from_ns + now_ns - start_ns >= rail_step_ns * (rail_count - 1);
+            RELEASE:
+                return replay_from_ns + now_ns - start_ns >= rail_step_ns * (release_count - 1)
+                       && release_offset * $exp(-(replay_from_ns + now_ns - start_ns) / release_tau) < SETTLED_V
+                       && release_offset * $exp(-(replay_from_ns + now_ns - start_ns) / release_tau) > -SETTLED_V;
             default: begin
                 error = target - segment_value(now_ns);
                 return error < SETTLED_V && error > -SETTLED_V;
@@ -292,8 +350,7 @@ module frostamp_model #(
         slew = to >= start_v ? rise : fall;
     endtask
 
-    // A release level between two tables' starts replays a mix of both, weighted by level, from the
-    // time since pd's fall. Without tables the output pulls towards the precharge point.
+    // Without tables the output pulls towards the precharge point.
     task automatic replay_or_pull(input real tau);
         if (rail_count == 0) begin
             pull(vcm + vos_pre_v, tau, tau, SLEW_RISE, SLEW_FALL);
@@ -301,15 +358,18 @@ module frostamp_model #(
         end
         motion = REPLAY;
         replay_from_ns = start_ns - release_ns;
-        replay_lower = 0;
-        replay_share = 0.0;
-        for (int index = 0; index < rail_tables - 1; index++)
-            if (release_v > rail_level[index][0]) begin
-                replay_lower = index;
-                replay_share = (release_v - rail_level[index][0]) / (rail_level[index + 1][0] - rail_level[index][0]);
-            end
-        if (replay_share > 1.0)
-            replay_share = 1.0;
+    endtask
+
+    // After a full precharge the reset follows the release tables from pre's fall, which the
+    // block runs place after a precharge of bias_precharge_ns. A longer precharge leaves the
+    // output elsewhere at pre's fall, and that difference decays at the reset's time constant.
+    task automatic release_replay();
+        motion = RELEASE;
+        replay_from_ns = start_ns - pre_fall_ns;
+        if (replay_from_ns < TIME_EPS) begin
+            release_offset = start_v - mixed_at(RELEASE_FIRST, release_count, 0.0);
+            release_tau = release_offset > 0.0 ? TAU_RESET_FALL : TAU_RESET_RISE;
+        end
     endtask
 
     task automatic update();
@@ -330,12 +390,16 @@ module frostamp_model #(
         if (phases != 0) begin
             case (state)
                 PRECHARGE:
-                    if (phi1e === 1'b1)
+                    if (phi1e === 1'b1 && pre_fall_ns >= 0.0)
+                        release_replay();
+                    else if (phi1e === 1'b1)
                         replay_or_pull(1.0e9 / (2.0 * PI * gb_pre_hz));
                     else
                         pull(amplification_target(a_pre, vos_pre_v), TAU_PRE_AMP, TAU_PRE_AMP, SLEW_RISE, SLEW_FALL);
                 RUNNING:
-                    if (phi1e === 1'b1)
+                    if (phi1e === 1'b1 && pre_fall_ns >= 0.0)
+                        release_replay();
+                    else if (phi1e === 1'b1)
                         pull(vcm + vos_v, TAU_RESET_RISE, TAU_RESET_FALL, RESET_RISE, RESET_FALL);
                     else
                         pull(amplification_target(a0, vos_v), TAU_AMP, TAU_AMP, SLEW_RISE, SLEW_FALL);

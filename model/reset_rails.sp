@@ -1,11 +1,11 @@
 frostamp model: reset network leaving each rail, in precharge and after it
 .include "$ROOT/design/frostamp.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-* The phases are held in reset. In the first five runs pre stays high, so the op-amp stays in
-* its precharge state, and out starts from a rail or from a quarter, half or three quarters of
-* the supply. In the last two pre falls tpre after pd, as the sequencer lets it. A bench switch
-* holds out at its level in power-down and lets go before pd falls, as in the wake deck. The
-* model bench sets tpre.
+* The phases are held in reset, and out starts from a rail or from a quarter, half or three
+* quarters of the supply. In the first five runs pre stays high, so the op-amp stays in its
+* precharge state, and in the last five pre falls tpre after pd, as the sequencer lets it. A
+* bench switch holds out at its level in power-down and lets go before pd falls, as in the wake
+* deck. The model bench sets tpre.
 
 * TIMING AND START LEVEL
 .param tdrift_off=0.5u trelease=1u
@@ -69,10 +69,22 @@ alterparam prehold=0
 alterparam rail=0
 reset
 tran 0.1n 1.8u 0 1n
-wrdata reset_release_low.txt v(out) v(pd) v(pre)
+wrdata reset_release_0.txt v(out) v(pd) v(pre)
+alterparam rail=0.25
+reset
+tran 0.1n 1.8u 0 1n
+wrdata reset_release_25.txt v(out) v(pd) v(pre)
+alterparam rail=0.5
+reset
+tran 0.1n 1.8u 0 1n
+wrdata reset_release_50.txt v(out) v(pd) v(pre)
+alterparam rail=0.75
+reset
+tran 0.1n 1.8u 0 1n
+wrdata reset_release_75.txt v(out) v(pd) v(pre)
 alterparam rail=1
 reset
 tran 0.1n 1.8u 0 1n
-wrdata reset_release_high.txt v(out) v(pd) v(pre)
+wrdata reset_release_100.txt v(out) v(pd) v(pre)
 .endc
 .end

@@ -117,6 +117,32 @@ def test_precharge_mixes_the_tables_around_a_partial_drift(tmp_path):
         assert measure.value_at(time, out, release + 200e-9) == pytest.approx(expected, abs=2e-3)
 
 
+RELEASE_TABLES = (0.9 - 0.6 * np.exp(-PRECHARGE_TIMES[:600] / 50e-9),
+                  np.full(600, 0.9),
+                  0.9 + 0.3 * np.exp(-PRECHARGE_TIMES[:600] / 50e-9))
+
+
+def test_reset_after_a_full_precharge_follows_the_release_tables(tmp_path):
+    write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
+    write_tables(tmp_path / "releases.txt", RELEASE_TABLES)
+    _, run = model_run(tmp_path, rail_file="rails.txt", release_file="releases.txt", tau_reset_rise_ns=20.0,
+                       tau_reset_fall_ns=20.0)
+    time, out = run["time"], run["v(out)"]
+    pre_falls = measure.edges(time, run["v(pre)"], rising=False)[1:]
+    for fall, table in zip(pre_falls, (RELEASE_TABLES[0], RELEASE_TABLES[2])):
+        # the precharge tables' level at pre's fall carries over, and decays at the reset's rate
+        before = measure.value_at(time, out, fall - 1e-9)
+        assert measure.value_at(time, out, fall + 1e-9) == pytest.approx(before, abs=0.02)
+        assert measure.value_at(time, out, fall + 300e-9) == pytest.approx(table[300], abs=1e-3)
+
+
+def test_release_tables_unlike_the_precharge_tables_stop_the_model(tmp_path):
+    write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
+    write_tables(tmp_path / "releases.txt", RELEASE_TABLES[:2])
+    with pytest.raises(model_bench.RunError, match="hold different tables"):
+        model_run(tmp_path, rail_file="rails.txt", release_file="releases.txt")
+
+
 def test_precharge_tables_out_of_order_stop_the_model(tmp_path):
     write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES[::-1])
     with pytest.raises(model_bench.RunError, match="out of order"):
