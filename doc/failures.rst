@@ -213,3 +213,45 @@ Model recovery 23% short at ss_cold
    time constant for each direction from the block run that releases pre at the sequencer's
    delay, and every row is met (model testbench at the four corners, on the schematic of the
    wake and switched-capacitor networks, at commit 886c684).
+
+Model recovery 32% short after a partial drift
+   Judged on a drift that stops 0.3 V short of each rail and a 150 ns precharge, the model replayed
+   the rail's precharge table from where it first reached the level left by the power-down. The
+   transistors first fall for about 50 ns from any level, because pd holds n1 at vdda and M7 pulls
+   out down until n1 comes back, and then rise slowly under pre. From 1.32 V at ss_hot they were at
+   0.81 V when pre fell, where the model was already at 0.90 V. signoff sim of the model bench at
+   the five corners (build/model/corners, commit 38c98c3) read -32.3% at ss_hot after the high drift
+   (216.4 ns against 319.5 ns) and -11.5% at ss_cold after the low one (353.3 ns against 399.4 ns).
+
+   The precharge now replays five block runs from vssa, a quarter, half and three quarters of the
+   supply and vdda, the two around the level left by the power-down mixed by that level
+   (build/model/tables, commit c8e4885). The low drifts then read +2.2% to +5.8%, but the high ones
+   still read -16.8% at tt, -15.6% at ss_hot and -10.9% at ff_hot, since the running reset pulled
+   from pre's fall with the time constant that was solved on a full drift. The reset after a full
+   precharge now replays release runs from the same five levels, and the difference that a longer
+   precharge leaves at pre's fall decays at the reset's own time constant (build/model/releases,
+   commit 544f698).
+
+   +--------------+--------------+--------------+
+   | Corner       | Low drift    | High drift   |
+   +==============+==============+==============+
+   | tt           | +4.7%        | -6.0%        |
+   +--------------+--------------+--------------+
+   | ss_cold      | +2.9%        | +9.8%        |
+   +--------------+--------------+--------------+
+   | ss_hot       | +5.0%        | -24.8%       |
+   +--------------+--------------+--------------+
+   | ff_hot       | +9.5%        | -6.8%        |
+   +--------------+--------------+--------------+
+   | ss_cold_high | +5.7%        | +9.8%        |
+   +--------------+--------------+--------------+
+
+   The row is still missed at ss_hot after the high drift (240.2 ns against 319.5 ns). There the
+   transistors keep a tail 2.8 mV below the final value 100 ns after pre's fall and 1.1 mV after
+   150 ns, which neither release run around that level shows on the extracted stage (+0.6 mV from
+   three quarters of the supply, -0.2 mV from vdda, 100 ns after pre's fall). On the schematic,
+   release runs from three quarters of the supply to vdda do show it (-2.0 to -2.8 mV at 100 ns),
+   with vbn 3.0 to 3.6 mV and M7's filtered gate 4.5 to 5.4 mV below their final values, which
+   points to the replica's low vbn at ss_hot reaching out through M7's gate filter. Why the
+   extracted release runs lose the tail is not understood yet. These diagnostic decks were run
+   through signoff sim on the schematic and are not committed.
