@@ -149,6 +149,64 @@ def test_precharge_tables_out_of_order_stop_the_model(tmp_path):
         model_run(tmp_path, rail_file="rails.txt")
 
 
+# LEVEL RUNS
+def write_level_runs(folder, levels=model_bench.RAIL_LEVELS, pd_falls=1):
+    time = np.arange(0, 2201) * 1e-9
+    for kind, stop in (("rail", 2201), ("release", 1801)):
+        for name, level in zip(model_bench.RAIL_LEVELS, levels):
+            start = level / 100 * 1.8
+            out = np.where(time < 1e-6, start, 0.9 + (start - 0.9) * np.exp(-(time - 1e-6) / 100e-9))
+            # each edge crosses half the supply exactly at its time point
+            pd = np.where(time < 1e-6, 1.8, 0.0)
+            pd[np.isclose(time, 1e-6, rtol=0, atol=1e-13)] = 0.9
+            if pd_falls == 2:
+                pd = np.where((time > 0.3e-6) & (time < 0.5e-6), 0.0, pd)
+            pre = np.where(time < 1.1e-6, 1.8, 0.0) if kind == "release" else np.full_like(time, 1.8)
+            pre[np.isclose(time, 1.1e-6, rtol=0, atol=1e-13)] = 0.9 if kind == "release" else 1.8
+            write_columns(os.path.join(folder, f"reset_{kind}_{name}.txt"),
+                          ["time", "v(out)", "v(pd)", "v(pre)"],
+                          [time[:stop], out[:stop], pd[:stop], pre[:stop]])
+
+
+def read_tables(path):
+    tables = {}
+    with open(path) as handle:
+        for line in handle:
+            index, when, level = line.split()
+            tables.setdefault(int(index), []).append((float(when), float(level)))
+    return tables
+
+
+def test_level_runs_become_tables_from_pd_and_pre(tmp_path):
+    write_level_runs(str(tmp_path))
+    figures = model_bench.rail_figures(str(tmp_path))
+    rails = read_tables(tmp_path / model_bench.RAILS)
+    releases = read_tables(tmp_path / model_bench.RELEASES)
+    assert sorted(rails) == sorted(releases) == list(range(len(model_bench.RAIL_LEVELS)))
+    for index, level in enumerate(model_bench.RAIL_LEVELS):
+        start = level / 100 * 1.8
+        assert rails[index][0] == pytest.approx((0.0, start), abs=1e-3)
+        assert rails[index][100][0] == pytest.approx(100.0)
+        assert rails[index][100][1] == pytest.approx(0.9 + (start - 0.9) * math.exp(-1), abs=1e-3)
+        # the release tables start at pre's fall, 100 ns after pd's
+        assert releases[index][0][1] == pytest.approx(0.9 + (start - 0.9) * math.exp(-1), abs=1e-3)
+        assert len(releases[index]) == 701
+    assert figures["rail_low_end_v"] == pytest.approx(0.9, abs=1e-3)
+    assert figures["rail_high_end_v"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_level_runs_out_of_order_give_no_tables(tmp_path):
+    write_level_runs(str(tmp_path), levels=(0, 50, 25, 75, 100))
+    with pytest.raises(measure.MeasureError, match="order of their levels"):
+        model_bench.rail_figures(str(tmp_path))
+
+
+def test_level_run_with_two_releases_gives_no_tables(tmp_path):
+    write_level_runs(str(tmp_path), pd_falls=2)
+    with pytest.raises(measure.MeasureError, match="expected one fall of pd, found 2"):
+        model_bench.rail_figures(str(tmp_path))
+
+
 # CHOPPED CONVERSION
 # The phases are driven directly: a reset with phi2 on the plate, then an amplification with phi1.
 CHOPPED_TB = """`timescale 1ns / 1ps
