@@ -20,6 +20,7 @@ TOP = "frostamp_model_tb"
 STIMULUS = "model_stimulus.txt"
 RAILS = "model_rails.txt"
 RELEASES = "model_releases.txt"
+LONG_RELEASES = "model_long_releases.txt"
 
 # Op-amp output from 0.9 V at the open-loop operating point. In precharge the gain is only 6 to 25
 # and pre pulls n1 towards its replica, so the output sits up to about 0.25 V off (sf, -40 C), as
@@ -280,7 +281,8 @@ def switch_offset(parameters):
 
 def rail_parameters(folder, header, netlist, pre_ns, bias_ns):
     block(folder, "reset_rails", header, netlist,
-          [f"reset_{kind}_{level}.txt" for kind in ("rail", "release") for level in RAIL_LEVELS], {"tpre": pre_ns * 1e-9})
+          [f"reset_{kind}_{level}.txt" for kind in ("rail", "release", "long") for level in RAIL_LEVELS],
+          {"tpre": pre_ns * 1e-9})
     return {**rail_figures(folder), **release_figures(folder, bias_ns)}
 
 
@@ -305,8 +307,9 @@ def write_tables(path, tables):
 
 
 def rail_figures(folder):
-    """Write the precharge response from each start level, and the response from pre's fall,
-    for the model, and return the rails' ends."""
+    """Write the precharge response from each start level, and the response from pre's fall after
+    a precharge of the sequencer's length and of twice that, for the model, and return the rails'
+    ends."""
     tables = level_tables(folder, "rail", "v(pd)")
     if any(later[0] <= earlier[0] for earlier, later in zip(tables, tables[1:])):
         raise MeasureError("the precharge tables do not start in the order of their levels")
@@ -314,6 +317,7 @@ def rail_figures(folder):
         raise MeasureError("the response from vssa ends above the one from vdda")
     write_tables(os.path.join(folder, RAILS), tables)
     write_tables(os.path.join(folder, RELEASES), level_tables(folder, "release", "v(pre)"))
+    write_tables(os.path.join(folder, LONG_RELEASES), level_tables(folder, "long", "v(pre)"))
     return {"rail_low_end_v": tables[0][-1], "rail_high_end_v": tables[-1][-1]}
 
 
@@ -528,6 +532,7 @@ def main():
     model["vos_switch_v"] = offsets["vos_switch_v"]
     model["rail_file"] = os.path.join(folder, RAILS)
     model["release_file"] = os.path.join(folder, RELEASES)
+    model["long_release_file"] = os.path.join(folder, LONG_RELEASES)
     print_figures({
         "gb_mhz": model["gb_hz"] / 1e6,
         "slew_v_per_us": parameters["slew_v_per_s"] / 1e6,

@@ -23,6 +23,7 @@ module frostamp_model_tb #(
     parameter real   tau_reset_fall_ns       = 0.0,
     parameter        rail_file               = "",
     parameter        release_file            = "",
+    parameter        long_release_file       = "",
     parameter real   clock_ns                = 20.0,
     parameter real   clock_start_ns          = 10.0,  // first rising edge of the free-running clock
     parameter real   vdd_v                   = 1.8,
@@ -94,7 +95,8 @@ module frostamp_model_tb #(
         .tau_reset_rise_ns       (tau_reset_rise_ns),
         .tau_reset_fall_ns       (tau_reset_fall_ns),
         .rail_file               (rail_file),
-        .release_file            (release_file)
+        .release_file            (release_file),
+        .long_release_file       (long_release_file)
     ) model (
         .vdda (vdda),
         .vssa (vssa),

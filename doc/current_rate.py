@@ -109,6 +109,7 @@ def main(model_run, idd_run, output, run_name):
     parameters = {name: model[figure] * scale for figure, (name, scale) in MODEL.items()}
     parameters["rail_file"] = os.path.abspath(os.path.join(model_run, model_bench.RAILS))
     parameters["release_file"] = os.path.abspath(os.path.join(model_run, model_bench.RELEASES))
+    parameters["long_release_file"] = os.path.abspath(os.path.join(model_run, model_bench.LONG_RELEASES))
     idd = figures(os.path.join(idd_run, "run.log"), ["active_ua", "pd_na"])
     wake_limit, settle_limit = limit("wake"), limit("settle")
 

@@ -24,6 +24,7 @@ module frostamp_model #(
     parameter real   tau_reset_fall_ns       = 0.0,
     parameter        rail_file               = "",      // precharge response from several start levels, "" for none
     parameter        release_file            = "",      // reset after a full precharge from the same levels, "" for none
+    parameter        long_release_file       = "",      // the same after twice the precharge, "" for none
     parameter real   step_ns                 = 1.0      // output refresh while it moves
 ) (
     input  real  vdda,
@@ -85,15 +86,17 @@ module frostamp_model #(
     // RESPONSE FROM EACH START LEVEL
     // Output with the phases in reset, one table a level at which the output was left in
     // power-down, on a uniform time grid: from pd's fall with pre held high (the precharge
-    // tables), and from pre's fall after a full precharge (the release tables, from PRECHARGE_FIRST
-    // on). The tables are in order of their start levels.
+    // tables), and from pre's fall after a precharge of bias_precharge_ns and of twice that (the
+    // release and long release tables). The tables are in order of their start levels.
     localparam int PRECHARGE_FIRST = 0;
     localparam int RELEASE_FIRST = RAIL_TABLES;
+    localparam int LONG_FIRST = 2 * RAIL_TABLES;
 
-    real rail_level[0:2*RAIL_TABLES-1][0:RAIL_POINTS-1];
+    real rail_level[0:3*RAIL_TABLES-1][0:RAIL_POINTS-1];
     int  rail_tables = 0;
     int  rail_count = 0;      // points in each precharge table
-    int  release_count = 0;   // and in each release table
+    int  release_count = 0;   // release table
+    int  long_count = 0;      // and long release table
     real rail_step_ns = 1.0;
 
     task automatic read_tables(input string path, input int first, output int tables, output int points,
@@ -143,6 +146,11 @@ module frostamp_model #(
             read_tables(release_file, RELEASE_FIRST, tables, release_count, step_ns);
             if (tables != rail_tables || step_ns != rail_step_ns)
                 $fatal(1, "frostamp_model: %0s and %0s hold different tables", rail_file, release_file);
+        end
+        if (release_file != "" && long_release_file != "") begin
+            read_tables(long_release_file, LONG_FIRST, tables, long_count, step_ns);
+            if (tables != rail_tables || step_ns != rail_step_ns)
+                $fatal(1, "frostamp_model: %0s and %0s hold different tables", rail_file, long_release_file);
         end
     end
 
@@ -272,6 +280,7 @@ module frostamp_model #(
     real     replay_from_ns = 0.0;  // segment start after pd's or pre's fall
     real     release_offset = 0.0;  // output at pre's fall less the release tables' start
     real     release_tau = 1.0;
+    real     long_share = 0.0;      // the long release tables' share
     bit      moving = 1'b0;
 
     function automatic real segment_value(input real now_ns);
@@ -284,7 +293,7 @@ module frostamp_model #(
             REPLAY:
                 return mixed_at(PRECHARGE_FIRST, rail_count, replay_from_ns + elapsed);
             RELEASE:
-                return mixed_at(RELEASE_FIRST, release_count, replay_from_ns + elapsed)
+                return released_at(replay_from_ns + elapsed)
                        + release_offset * $exp(-(replay_from_ns + elapsed) / release_tau);
             default: begin
                 error = target - start_v;
@@ -309,7 +318,8 @@ module frostamp_model #(
             REPLAY:
                 return replay_from_ns + now_ns - start_ns >= rail_step_ns * (rail_count - 1);
             RELEASE:
-                return replay_from_ns + now_ns - start_ns >= rail_step_ns * (release_count - 1)
+                return replay_from_ns + now_ns - start_ns >= rail_step_ns * ((long_count > release_count ? long_count
+                                                                                 : release_count) - 1)
                        && release_offset * $exp(-(replay_from_ns + now_ns - start_ns) / release_tau) < SETTLED_V
                        && release_offset * $exp(-(replay_from_ns + now_ns - start_ns) / release_tau) > -SETTLED_V;
             default: begin
@@ -360,14 +370,27 @@ module frostamp_model #(
         replay_from_ns = start_ns - release_ns;
     endtask
 
-    // After a full precharge the reset follows the release tables from pre's fall, which the
-    // block runs place after a precharge of bias_precharge_ns. A longer precharge leaves the
-    // output elsewhere at pre's fall, and that difference decays at the reset's time constant.
+    // After a full precharge the reset follows the release tables from pre's fall, mixed by the
+    // precharge's length between the block runs' two lengths, since a longer precharge lets the
+    // replica pull vbn further. The output's distance at pre's fall from the mix's start decays at
+    // the reset's time constant.
+    function automatic real released_at(input real when_ns);
+        if (long_count == 0)
+            return mixed_at(RELEASE_FIRST, release_count, when_ns);
+        return (1.0 - long_share) * mixed_at(RELEASE_FIRST, release_count, when_ns)
+               + long_share * mixed_at(LONG_FIRST, long_count, when_ns);
+    endfunction
+
     task automatic release_replay();
         motion = RELEASE;
         replay_from_ns = start_ns - pre_fall_ns;
         if (replay_from_ns < TIME_EPS) begin
-            release_offset = start_v - mixed_at(RELEASE_FIRST, release_count, 0.0);
+            long_share = (pre_fall_ns - pre_rise_ns - bias_precharge_ns) / bias_precharge_ns;
+            if (long_share < 0.0)
+                long_share = 0.0;
+            if (long_share > 1.0)
+                long_share = 1.0;
+            release_offset = start_v - released_at(0.0);
             release_tau = release_offset > 0.0 ? TAU_RESET_FALL : TAU_RESET_RISE;
         end
     endtask

@@ -136,6 +136,19 @@ def test_reset_after_a_full_precharge_follows_the_release_tables(tmp_path):
         assert measure.value_at(time, out, fall + 300e-9) == pytest.approx(table[300], abs=1e-3)
 
 
+def test_longer_precharge_mixes_in_the_long_release_tables(tmp_path):
+    write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
+    write_tables(tmp_path / "releases.txt", RELEASE_TABLES)
+    write_tables(tmp_path / "long.txt", [table + 0.1 for table in RELEASE_TABLES])
+    # the deck's 100 ns precharge is one and a half of the block runs' here, so half of the long tables
+    _, run = model_run(tmp_path, rail_file="rails.txt", release_file="releases.txt", long_release_file="long.txt",
+                       bias_precharge_ns=200.0 / 3, tau_reset_rise_ns=20.0, tau_reset_fall_ns=20.0)
+    time, out = run["time"], run["v(out)"]
+    pre_falls = measure.edges(time, run["v(pre)"], rising=False)[1:]
+    for fall, table in zip(pre_falls, (RELEASE_TABLES[0], RELEASE_TABLES[2])):
+        assert measure.value_at(time, out, fall + 300e-9) == pytest.approx(table[300] + 0.05, abs=1e-3)
+
+
 def test_release_tables_unlike_the_precharge_tables_stop_the_model(tmp_path):
     write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
     write_tables(tmp_path / "releases.txt", RELEASE_TABLES[:2])
@@ -152,7 +165,7 @@ def test_precharge_tables_out_of_order_stop_the_model(tmp_path):
 # LEVEL RUNS
 def write_level_runs(folder, levels=model_bench.RAIL_LEVELS, pd_falls=1):
     time = np.arange(0, 2201) * 1e-9
-    for kind, stop in (("rail", 2201), ("release", 1801)):
+    for kind, stop, pre_fall in (("rail", 2201, None), ("release", 1801, 1.1e-6), ("long", 1801, 1.2e-6)):
         for name, level in zip(model_bench.RAIL_LEVELS, levels):
             start = level / 100 * 1.8
             out = np.where(time < 1e-6, start, 0.9 + (start - 0.9) * np.exp(-(time - 1e-6) / 100e-9))
@@ -161,8 +174,10 @@ def write_level_runs(folder, levels=model_bench.RAIL_LEVELS, pd_falls=1):
             pd[np.isclose(time, 1e-6, rtol=0, atol=1e-13)] = 0.9
             if pd_falls == 2:
                 pd = np.where((time > 0.3e-6) & (time < 0.5e-6), 0.0, pd)
-            pre = np.where(time < 1.1e-6, 1.8, 0.0) if kind == "release" else np.full_like(time, 1.8)
-            pre[np.isclose(time, 1.1e-6, rtol=0, atol=1e-13)] = 0.9 if kind == "release" else 1.8
+            pre = np.full_like(time, 1.8)
+            if pre_fall:
+                pre = np.where(time < pre_fall, 1.8, 0.0)
+                pre[np.isclose(time, pre_fall, rtol=0, atol=1e-13)] = 0.9
             write_columns(os.path.join(folder, f"reset_{kind}_{name}.txt"),
                           ["time", "v(out)", "v(pd)", "v(pre)"],
                           [time[:stop], out[:stop], pd[:stop], pre[:stop]])
@@ -182,15 +197,18 @@ def test_level_runs_become_tables_from_pd_and_pre(tmp_path):
     figures = model_bench.rail_figures(str(tmp_path))
     rails = read_tables(tmp_path / model_bench.RAILS)
     releases = read_tables(tmp_path / model_bench.RELEASES)
-    assert sorted(rails) == sorted(releases) == list(range(len(model_bench.RAIL_LEVELS)))
+    long_releases = read_tables(tmp_path / model_bench.LONG_RELEASES)
+    assert sorted(rails) == sorted(releases) == sorted(long_releases) == list(range(len(model_bench.RAIL_LEVELS)))
     for index, level in enumerate(model_bench.RAIL_LEVELS):
         start = level / 100 * 1.8
         assert rails[index][0] == pytest.approx((0.0, start), abs=1e-3)
         assert rails[index][100][0] == pytest.approx(100.0)
         assert rails[index][100][1] == pytest.approx(0.9 + (start - 0.9) * math.exp(-1), abs=1e-3)
-        # the release tables start at pre's fall, 100 ns after pd's
+        # the release tables start at pre's fall, 100 ns and 200 ns after pd's
         assert releases[index][0][1] == pytest.approx(0.9 + (start - 0.9) * math.exp(-1), abs=1e-3)
+        assert long_releases[index][0][1] == pytest.approx(0.9 + (start - 0.9) * math.exp(-2), abs=1e-3)
         assert len(releases[index]) == 701
+        assert len(long_releases[index]) == 601
     assert figures["rail_low_end_v"] == pytest.approx(0.9, abs=1e-3)
     assert figures["rail_high_end_v"] == pytest.approx(0.9, abs=1e-3)
 
