@@ -562,9 +562,10 @@ transistors do under the seq_pre_with_pd fault. The output holds while no phase 
 whenever any phase is high, in closed-form segments that start at each event: a pull towards the
 target at (target - out)/tau limited to the slew rate, or a replay of block runs in the reset
 phase. Block runs from five levels at which the power-down left the output (vssa, a quarter, half
-and three quarters of the supply, vdda) give the precharge response from pd's fall and, after a
-full precharge, the reset from pre's fall. The model mixes the two runs whose levels enclose the
-one it was left at, by that level.
+and three quarters of the supply, vdda) give the precharge response from pd's fall and the reset
+from pre's fall after the sequencer's precharge and after twice it. The model mixes the two runs
+whose levels enclose the one it was left at, by that level, and the two precharge lengths by the
+length it saw.
 
 The reset target is vcm + vos. In amplification the target follows from charge conservation, with
 v_bottom,1 the bottom plate's voltage sampled when phi1e falls, v_bottom,2 the plate's drive while
@@ -574,10 +575,10 @@ phi1e is low (vin with phi1, vcm with phi2), and e_reset the error that phi1e fr
 
 with beta = Cf/(Cf + Cs + Cin) and A = A_pre or A0 by state, so a chopped conversion needs no
 case of its own. The amplification time constant is tau_amp from an AC run of the closed
-amplification network, which holds the second pole. A precharge longer than the block runs'
-leaves the output elsewhere at pre's fall, and that difference decays at the running reset's own
-time constant for its direction, from the release runs from each rail. Without a full precharge
-the running reset pulls at that slew rate and time constant.
+amplification network, which holds the second pole. Where the output at pre's fall differs from
+the mixed runs' start, the difference decays at the running reset's own time constant for its
+direction, from the release runs from each rail. Without a full precharge the running reset pulls
+at that slew rate and time constant.
 Misuse is reported by ``$error`` and the model carries on: a supply outside 1.62 to 1.98 V, phi1
 and phi2 high together, and pd or pre moving while phi1e is low. Each case is run by
 ``tests/test_model_states.py`` through ``bench/model_tb.sv``.

@@ -230,28 +230,34 @@ Model recovery 32% short after a partial drift
    from pre's fall with the time constant that was solved on a full drift. The reset after a full
    precharge now replays release runs from the same five levels, and the difference that a longer
    precharge leaves at pre's fall decays at the reset's own time constant (build/model/releases,
-   commit 544f698).
+   commit 544f698). That met every case but one: at ss_hot after the high drift the model read
+   240.2 ns against 319.5 ns (-24.8%). The transistors there keep a tail 2.8 mV below the final
+   value 100 ns after pre's fall, which neither release run around that level showed (+0.6 mV from
+   three quarters of the supply, -0.2 mV from vdda). Diagnostic decks through signoff sim on the
+   extracted stage (not committed) found vbn 10.6 mV low when pre falls after 100 ns, and back
+   within 4 mV 20 ns later, but 19.8 mV low after the 150 ns precharge and still 3.9 mV low 100 ns
+   later. The replica, 3% low at ss_hot, pulls vbn further the longer pre is high, and the output's
+   tail follows vbn's slow recovery.
+
+   The bench now adds release runs after twice the sequencer's precharge, and the model mixes the
+   two lengths by the precharge it saw (build/model/long, commit cce2a07):
 
    +--------------+--------------+--------------+
    | Corner       | Low drift    | High drift   |
    +==============+==============+==============+
-   | tt           | +4.7%        | -6.0%        |
+   | tt           | +0.8%        | -3.6%        |
    +--------------+--------------+--------------+
-   | ss_cold      | +2.9%        | +9.8%        |
+   | ss_cold      | +0.1%        | +7.6%        |
    +--------------+--------------+--------------+
-   | ss_hot       | +5.0%        | -24.8%       |
+   | ss_hot       | +0.1%        | -11.6%       |
    +--------------+--------------+--------------+
-   | ff_hot       | +9.5%        | -6.8%        |
+   | ff_hot       | +2.0%        | -3.0%        |
    +--------------+--------------+--------------+
-   | ss_cold_high | +5.7%        | +9.8%        |
+   | ss_cold_high | +2.3%        | +3.9%        |
    +--------------+--------------+--------------+
 
-   The row is still missed at ss_hot after the high drift (240.2 ns against 319.5 ns). There the
-   transistors keep a tail 2.8 mV below the final value 100 ns after pre's fall and 1.1 mV after
-   150 ns, which neither release run around that level shows on the extracted stage (+0.6 mV from
-   three quarters of the supply, -0.2 mV from vdda, 100 ns after pre's fall). On the schematic,
-   release runs from three quarters of the supply to vdda do show it (-2.0 to -2.8 mV at 100 ns),
-   with vbn 3.0 to 3.6 mV and M7's filtered gate 4.5 to 5.4 mV below their final values, which
-   points to the replica's low vbn at ss_hot reaching out through M7's gate filter. Why the
-   extracted release runs lose the tail is not understood yet. These diagnostic decks were run
-   through signoff sim on the schematic and are not committed.
+   The row is still missed at ss_hot after the high drift (282.4 ns against 319.5 ns). The mix is
+   linear in the precharge's length, while vbn's pull by the replica is likely to slow as it nears
+   the replica's level, which would give the 150 ns case less of the tail than the transistors
+   show. A replica
+   that tracks the reference (review R37) would remove the tail itself.
