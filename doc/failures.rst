@@ -259,5 +259,4 @@ Model recovery 32% short after a partial drift
    The row is still missed at ss_hot after the high drift (282.4 ns against 319.5 ns). The mix is
    linear in the precharge's length, while vbn's pull by the replica is likely to slow as it nears
    the replica's level, which would give the 150 ns case less of the tail than the transistors
-   show. A replica
-   that tracks the reference (review R37) would remove the tail itself.
+   show. A replica that tracks the reference (review R37) would remove the tail itself.
