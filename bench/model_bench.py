@@ -31,6 +31,7 @@ INPUT_AT_HZ = 1e6        # frequency of the capacitance readings
 EDGE_GUARD = 10e-9       # final values end this far ahead of the next input edge
 SEQUENCE_MATCH = 5e-9    # the model's and the transistors' logic edges, bridges and buffers apart
 RAIL_STEP = 1e-9         # time step of the precharge tables
+RESET_STEP_MIN = 0.1     # V, the smallest release step that a reset slew rate is read from
 RAIL_LEVELS = (0, 25, 50, 75, 100)  # start levels of the precharge tables, in percent of the supply
 
 # The recovery row is judged on wakes that no block run saw. The sleeps last 3 us and out drifts
@@ -323,7 +324,8 @@ def rail_figures(folder):
 
 def release_figures(folder, bias_ns):
     """Slew rate and time constant of the running reset network from each rail, from the bias's
-    settling after pre's fall to the end of the run."""
+    settling after pre's fall to the end of the run. Where the precharge has left less than
+    RESET_STEP_MIN to go, both are 0, and the model takes the op-amp's for that direction."""
     figures = {}
     for level, direction, rising in ((RAIL_LEVELS[0], "rise", True), (RAIL_LEVELS[-1], "fall", False)):
         name = f"reset_release_{level}.txt"
@@ -338,9 +340,13 @@ def release_figures(folder, bias_ns):
         # (ss_hot from the high rail), the step is taken from pre's fall instead.
         if (final - value_at(time, out, start)) * (1 if rising else -1) < 2 * SETTLE_BAND:
             start = falls[0]
+        step = final - value_at(time, out, start)
+        if step * (1 if rising else -1) < RESET_STEP_MIN:
+            figures[f"slew_reset_{direction}_v_per_s"] = 0.0
+            figures[f"tau_reset_{direction}_ns"] = 0.0
+            continue
         slew = slew_rate(time, out, start, time[-1], rising)
         settle = settle_time(time, out, start, time[-1], final)
-        step = final - value_at(time, out, start)
         figures[f"slew_reset_{direction}_v_per_s"] = slew
         figures[f"tau_reset_{direction}_ns"] = recovery_tau(step, slew, settle) * 1e9
     return figures

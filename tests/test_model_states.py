@@ -183,6 +183,16 @@ def write_level_runs(folder, levels=model_bench.RAIL_LEVELS, pd_falls=1):
                           [time[:stop], out[:stop], pd[:stop], pre[:stop]])
 
 
+def test_release_left_near_its_end_by_the_precharge_takes_the_op_amps_rates(tmp_path):
+    write_level_runs(str(tmp_path))
+    # 250 ns of bias-up leaves 27 mV of each 0.9 V step
+    figures = model_bench.release_figures(str(tmp_path), 250.0)
+    assert figures == {"slew_reset_rise_v_per_s": 0.0, "tau_reset_rise_ns": 0.0,
+                       "slew_reset_fall_v_per_s": 0.0, "tau_reset_fall_ns": 0.0}
+    figures = model_bench.release_figures(str(tmp_path), 0.0)
+    assert figures["slew_reset_rise_v_per_s"] > 0 and figures["slew_reset_fall_v_per_s"] > 0
+
+
 def read_tables(path):
     tables = {}
     with open(path) as handle:
