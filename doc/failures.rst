@@ -278,3 +278,13 @@ Model recovery 32% short after a partial drift
    linear in the precharge's length, while vbn's pull by the replica is likely to slow as it nears
    the replica's level, which would give the 150 ns case less of the tail than the transistors
    show. A replica that tracks the reference (review R37) would remove the tail itself.
+
+   After main's beta-multiplier replica was merged (commit 3352488), the release run from vdda
+   ends its precharge within a few millivolts of the final value, and the bench read a reset fall
+   rate of 0.037 V/us from it at tt. The model's conversion after the wake could not reset, and
+   make signoff gave no model figure at four corners (build/model/final3). The bench now gives
+   the op-amp's rate and time constant to a direction whose release leaves under 0.1 V to go
+   (commit a8fdc14). signoff sim of the model bench at the five corners (build/model/merged) then
+   meets model_wake, model_settling and model_level, but model_recovery after the high drift
+   reads -14.8% at tt, -11.8% at ff_hot and -16.9% at ss_cold_high (ss_cold +5.7%, ss_hot +3.2%,
+   every low drift within +5.3%). That miss is still open.
