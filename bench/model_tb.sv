@@ -9,9 +9,10 @@ module frostamp_model_tb #(
     parameter real   gb_pre_hz               = 3.3e6,
     parameter real   vos_v                   = 0.0,
     parameter real   vos_pre_v               = 0.0,
+    parameter real   vos_switch_v            = 0.0,
     parameter real   t_bias_ns               = 10.0,
     parameter real   t_bias_cold_ns          = 1000.0,
-    parameter real   precharge_ns            = 100.0,
+    parameter real   bias_precharge_ns       = 100.0,
     parameter real   cs_pf                   = 4.0,
     parameter real   cf_pf                   = 1.0,
     parameter real   cin_pf                  = 0.45,
@@ -21,6 +22,8 @@ module frostamp_model_tb #(
     parameter real   tau_reset_rise_ns       = 0.0,
     parameter real   tau_reset_fall_ns       = 0.0,
     parameter        rail_file               = "",
+    parameter        release_file            = "",
+    parameter        long_release_file       = "",
     parameter real   clock_ns                = 20.0,
     parameter real   clock_start_ns          = 10.0,  // first rising edge of the free-running clock
     parameter real   vdd_v                   = 1.8,
@@ -79,9 +82,10 @@ module frostamp_model_tb #(
         .gb_pre_hz               (gb_pre_hz),
         .vos_v                   (vos_v),
         .vos_pre_v               (vos_pre_v),
+        .vos_switch_v            (vos_switch_v),
         .t_bias_ns               (t_bias_ns),
         .t_bias_cold_ns          (t_bias_cold_ns),
-        .precharge_ns            (precharge_ns),
+        .bias_precharge_ns       (bias_precharge_ns),
         .cs_pf                   (cs_pf),
         .cf_pf                   (cf_pf),
         .cin_pf                  (cin_pf),
@@ -90,7 +94,9 @@ module frostamp_model_tb #(
         .slew_reset_fall_v_per_s (slew_reset_fall_v_per_s),
         .tau_reset_rise_ns       (tau_reset_rise_ns),
         .tau_reset_fall_ns       (tau_reset_fall_ns),
-        .rail_file               (rail_file)
+        .rail_file               (rail_file),
+        .release_file            (release_file),
+        .long_release_file       (long_release_file)
     ) model (
         .vdda (vdda),
         .vssa (vssa),

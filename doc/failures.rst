@@ -289,3 +289,60 @@ Model recovery 23% short at ss_cold
    time constant for each direction from the block run that releases pre at the sequencer's
    delay, and every row is met (model testbench at the four corners, on the schematic of the
    wake and switched-capacitor networks, at commit 886c684).
+
+Model recovery 32% short after a partial drift
+   Judged on a drift that stops 0.3 V short of each rail and a 150 ns precharge, the model replayed
+   the rail's precharge table from where it first reached the level left by the power-down. The
+   transistors first fall for about 50 ns from any level, because pd holds n1 at vdda and M7 pulls
+   out down until n1 comes back, and then rise slowly under pre. From 1.32 V at ss_hot they were at
+   0.81 V when pre fell, where the model was already at 0.90 V. signoff sim of the model bench at
+   the five corners (build/model/corners, commit 38c98c3) read -32.3% at ss_hot after the high drift
+   (216.4 ns against 319.5 ns) and -11.5% at ss_cold after the low one (353.3 ns against 399.4 ns).
+
+   The precharge now replays five block runs from vssa, a quarter, half and three quarters of the
+   supply and vdda, the two around the level left by the power-down mixed by that level
+   (build/model/tables, commit c8e4885). The low drifts then read +2.2% to +5.8%, but the high ones
+   still read -16.8% at tt, -15.6% at ss_hot and -10.9% at ff_hot, since the running reset pulled
+   from pre's fall with the time constant that was solved on a full drift. The reset after a full
+   precharge now replays release runs from the same five levels, and the difference that a longer
+   precharge leaves at pre's fall decays at the reset's own time constant (build/model/releases,
+   commit 544f698). That met every case but one: at ss_hot after the high drift the model read
+   240.2 ns against 319.5 ns (-24.8%). The transistors there keep a tail 2.8 mV below the final
+   value 100 ns after pre's fall, which neither release run around that level showed (+0.6 mV from
+   three quarters of the supply, -0.2 mV from vdda). Diagnostic decks through signoff sim on the
+   extracted stage (not committed) found vbn 10.6 mV low when pre falls after 100 ns, and back
+   within 4 mV 20 ns later, but 19.8 mV low after the 150 ns precharge and still 3.9 mV low 100 ns
+   later. The replica, 3% low at ss_hot, pulls vbn further the longer pre is high, and the output's
+   tail follows vbn's slow recovery.
+
+   The bench now adds release runs after twice the sequencer's precharge, and the model mixes the
+   two lengths by the precharge it saw (build/model/long, commit cce2a07):
+
+   +--------------+--------------+--------------+
+   | Corner       | Low drift    | High drift   |
+   +==============+==============+==============+
+   | tt           | +0.8%        | -3.6%        |
+   +--------------+--------------+--------------+
+   | ss_cold      | +0.1%        | +7.6%        |
+   +--------------+--------------+--------------+
+   | ss_hot       | +0.1%        | -11.6%       |
+   +--------------+--------------+--------------+
+   | ff_hot       | +2.0%        | -3.0%        |
+   +--------------+--------------+--------------+
+   | ss_cold_high | +2.3%        | +3.9%        |
+   +--------------+--------------+--------------+
+
+   The row is still missed at ss_hot after the high drift (282.4 ns against 319.5 ns). The mix is
+   linear in the precharge's length, while vbn's pull by the replica is likely to slow as it nears
+   the replica's level, which would give the 150 ns case less of the tail than the transistors
+   show. A replica that tracks the reference (review R37) would remove the tail itself.
+
+   After main's beta-multiplier replica was merged (commit 3352488), the release run from vdda
+   ends its precharge within a few millivolts of the final value, and the bench read a reset fall
+   rate of 0.037 V/us from it at tt. The model's conversion after the wake could not reset, and
+   make signoff gave no model figure at four corners (build/model/final3). The bench now gives
+   the op-amp's rate and time constant to a direction whose release leaves under 0.1 V to go
+   (commit a8fdc14). signoff sim of the model bench at the five corners (build/model/merged) then
+   meets model_wake, model_settling and model_level, but model_recovery after the high drift
+   reads -14.8% at tt, -11.8% at ff_hot and -16.9% at ss_cold_high (ss_cold +5.7%, ss_hot +3.2%,
+   every low drift within +5.3%). That miss is still open.
