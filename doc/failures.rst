@@ -246,6 +246,12 @@ Noise analysis aborted
    The noise testbench named a source without an AC value as its input, and ngspice aborted the
    analysis. The common-mode source now has an AC value.
 
+Mismatch at ss_cold_high not run
+   The mismatch configuration gained the corner ss_cold_high, but a row's samples run at one corner
+   unless the row names its corners, so ``signoff run crossings/mismatch.toml`` at commit 986a2ba
+   ran its 30 samples at ss_cold alone (210 values, none at ss_cold_high). Every mismatch row now
+   names both corners.
+
 Sequencer and model
 -------------------
 
