@@ -29,7 +29,29 @@ The commands are ``make crossings`` (``signoff run crossings/crossings.toml``) a
 Crossings
 ---------
 
-@@CROSSINGS
+``signoff run crossings/crossings.toml`` at commit 8bbead5, with every cell from its layout, the
+stage as the flat extraction of the drawn top level and the kit's standard cells from the kit's
+layouts, ended in SIGNOFF PASS. Every row holds at every crossing. The stretch noise row is over
+300 uV at ff_hot_low and ss_hot_high. The table gives vos_stage as its magnitude, and it is
+negative at ff_cold, ff_hot_low and ff_hot_rc_high (signed in the settle runs' logs).
+
+=================  ====  =======  =======  =======  ==========  ===========  ==============  ==============  ====================
+Row                Unit  sf_cold  fs_cold  ff_cold  ff_hot_low  ss_hot_high  ff_hot_rc_high  ss_cold_rc_low  ss_cold_high_rc_high
+=================  ====  =======  =======  =======  ==========  ===========  ==============  ==============  ====================
+settle             ns    353.8    371.9    327.8    348.7       322.6        436.7           267.5           418.1
+gain                     3.996    3.995    3.997    3.997       3.998        4.001           3.992           4.002
+wake               ns    1096.2   1116.4   1066.5   1085.4      1054.2       1167.3          1013.8          1157.8
+wake_reset_margin  ns    318.8    298.8    358.0    361.2       351.4        298.7           369.7           316.3
+idd_pd             nA    1.161    1.266    1.953    6.471       2.689        9.574           1.239           1.908
+pm_amp             deg   88.55    91.39    87.75    87.88       87.77        88.40           90.74           88.46
+pm_reset           deg   70.08    56.16    73.08    68.30       71.60        75.20           68.08           75.35
+vos_sys            mV    0.094    0.0554   0.0356   0.0523      0.035        0.0313          0.0687          0.0367
+vos_stage          mV    0.05959  0.09951  0.1277   0.3488      0.09597      0.4214          0.3652          0.388
+ref_startup        uA    8.086    8.086    8.649    10.65       11.83        9.642           10.11           7.62
+noise              uV    237.5    236.6    240.8    300.3       303.2        288.7           248.7           231.1
+gm_amp             dB    26.95    23.26    24.66    26.01       24.46        25.46           23.22           24.61
+gm_reset           dB    16.62    21.17    16.32    17.67       16.36        17.74           17.23           16.83
+=================  ====  =======  =======  =======  ==========  ===========  ==============  ==============  ====================
 
 Mismatch
 --------
