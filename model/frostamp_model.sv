@@ -51,6 +51,7 @@ module frostamp_model #(
     localparam real TAU_RESET_FALL = tau_reset_fall_ns > 0.0 ? tau_reset_fall_ns : TAU_RUN_NS;
     localparam real TAU_AMP = tau_amp_ns > 0.0 ? tau_amp_ns : TAU_RUN_NS / BETA_AMP;
     localparam real TAU_PRE_AMP = 1.0e9 / (2.0 * PI * BETA_AMP * gb_pre_hz);
+    localparam real BIAS_BAND = 0.01;    // t_bias_cold_ns ends this close to the final bias
     localparam real SETTLED_V = 1.0e-6;  // refresh stops this close to the target
     localparam real TIME_EPS = 1.0e-3;   // ns, below the 1 ps precision
     localparam int  RAIL_POINTS = 2048;
@@ -372,8 +373,14 @@ module frostamp_model #(
 
     // After a full precharge the reset follows the release tables from pre's fall, mixed by the
     // precharge's length between the block runs' two lengths, since a longer precharge lets the
-    // replica pull vbn further. The output's distance at pre's fall from the mix's start decays at
-    // the reset's time constant.
+    // replica pull vbn further. The replica copies the reference's beta multiplier and starts with
+    // pd's fall, so its distance from its final level is taken to decay as the reference's does
+    // from a cold start, and the mix follows that decay rather than the length itself. The
+    // output's distance at pre's fall from the mix's start decays at the reset's time constant.
+    function automatic real copy_left(input real precharge_ns);
+        return $exp(-precharge_ns * $ln(1.0 / BIAS_BAND) / t_bias_cold_ns);
+    endfunction
+
     function automatic real released_at(input real when_ns);
         if (long_count == 0)
             return mixed_at(RELEASE_FIRST, release_count, when_ns);
@@ -385,11 +392,10 @@ module frostamp_model #(
         motion = RELEASE;
         replay_from_ns = start_ns - pre_fall_ns;
         if (replay_from_ns < TIME_EPS) begin
-            long_share = (pre_fall_ns - pre_rise_ns - bias_precharge_ns) / bias_precharge_ns;
+            long_share = (copy_left(bias_precharge_ns) - copy_left(pre_fall_ns - pre_rise_ns))
+                         / (copy_left(bias_precharge_ns) - copy_left(2.0 * bias_precharge_ns));
             if (long_share < 0.0)
                 long_share = 0.0;
-            if (long_share > 1.0)
-                long_share = 1.0;
             release_offset = start_v - released_at(0.0);
             release_tau = release_offset > 0.0 ? TAU_RESET_FALL : TAU_RESET_RISE;
         end

@@ -140,13 +140,17 @@ def test_longer_precharge_mixes_in_the_long_release_tables(tmp_path):
     write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
     write_tables(tmp_path / "releases.txt", RELEASE_TABLES)
     write_tables(tmp_path / "long.txt", [table + 0.1 for table in RELEASE_TABLES])
-    # the deck's 100 ns precharge is one and a half of the block runs' here, so half of the long tables
+    # The deck's 100 ns precharge is one and a half of the block runs' here, and the replica's
+    # distance halves in each block run's length, so the long tables' share is (1/2 - 1/2^1.5)/(1/2 - 1/4).
+    block_ns = 200.0 / 3
     _, run = model_run(tmp_path, rail_file="rails.txt", release_file="releases.txt", long_release_file="long.txt",
-                       bias_precharge_ns=200.0 / 3, tau_reset_rise_ns=20.0, tau_reset_fall_ns=20.0)
+                       bias_precharge_ns=block_ns, t_bias_cold_ns=block_ns * math.log(100) / math.log(2),
+                       tau_reset_rise_ns=20.0, tau_reset_fall_ns=20.0)
+    share = (0.5 - 0.5 ** 1.5) / 0.25
     time, out = run["time"], run["v(out)"]
     pre_falls = measure.edges(time, run["v(pre)"], rising=False)[1:]
     for fall, table in zip(pre_falls, (RELEASE_TABLES[0], RELEASE_TABLES[2])):
-        assert measure.value_at(time, out, fall + 300e-9) == pytest.approx(table[300] + 0.05, abs=1e-3)
+        assert measure.value_at(time, out, fall + 300e-9) == pytest.approx(table[300] + 0.1 * share, abs=1e-3)
 
 
 def test_release_tables_unlike_the_precharge_tables_stop_the_model(tmp_path):
