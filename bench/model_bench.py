@@ -165,7 +165,8 @@ def sequence_times(folder, deck):
 
 # BLOCK RUNS
 def bias_parameters(folder, header, netlist, pre_ns):
-    block(folder, "bias_wake", header, netlist, ["bias_wake.txt", "bias_cold.txt"], {"tpre": pre_ns * 1e-9})
+    block(folder, "bias_wake", header, netlist, ["bias_wake.txt", "bias_cold.txt", "bias_hold.txt"],
+          {"tpre": pre_ns * 1e-9})
     return bias_figures(folder)
 
 
@@ -179,6 +180,15 @@ def bias_figures(folder):
         if len(falls) != 1:
             raise MeasureError(f"{log}: expected one fall of {signal}, found {len(falls)}")
         figures[name] = bias_time(time, [run_["v(vbn)"], run_["v(vbp)"]], falls[0], time[-1]) * 1e9
+
+    # replicas settled with pre held, from pd's fall to the levels they hold before pre falls
+    run_ = read_wrdata(os.path.join(folder, "bias_hold.txt"), ["v(vbn)", "v(vbp)", "v(pd)", "v(pre)"])
+    time = run_["time"]
+    releases = edges(time, run_["v(pd)"], rising=False)
+    falls = edges(time, run_["v(pre)"], rising=False)
+    if len(releases) != 1 or len(falls) != 1:
+        raise MeasureError("bias_hold.txt: expected one fall of pd and one of pre")
+    figures["t_copy_ns"] = bias_time(time, [run_["v(vbn)"], run_["v(vbp)"]], releases[0], falls[0]) * 1e9
     return figures
 
 
@@ -527,7 +537,7 @@ def main():
 
     # MODEL
     model = {name: parameters[name] for name in ("gb_hz", "a0", "a_pre", "gb_pre_hz", "vos_v", "vos_pre_v", "t_bias_ns",
-                                                 "t_bias_cold_ns", "cs_pf", "cf_pf", "tau_amp_ns",
+                                                 "t_bias_cold_ns", "t_copy_ns", "cs_pf", "cf_pf", "tau_amp_ns",
                                                  "slew_reset_rise_v_per_s", "slew_reset_fall_v_per_s",
                                                  "tau_reset_rise_ns", "tau_reset_fall_ns")}
     model["slew_v_per_s"] = parameters["slew_rise_v_per_s"]
@@ -553,6 +563,7 @@ def main():
         "vos_switch_mv": model["vos_switch_v"] * 1e3,
         "t_bias_ns": model["t_bias_ns"],
         "t_bias_cold_ns": model["t_bias_cold_ns"],
+        "t_copy_ns": model["t_copy_ns"],
         "tau_amp_ns": model["tau_amp_ns"],
         "tau_amp_beta_gb_ns": 1e9 * (model["cf_pf"] + model["cs_pf"] + model["cin_pf"])
                               / (2 * np.pi * model["cf_pf"] * model["gb_hz"]),

@@ -346,3 +346,43 @@ Model recovery 32% short after a partial drift
    meets model_wake, model_settling and model_level, but model_recovery after the high drift
    reads -14.8% at tt, -11.8% at ff_hot and -16.9% at ss_cold_high (ss_cold +5.7%, ss_hot +3.2%,
    every low drift within +5.3%). That miss is still open.
+
+Model recovery too fast after the high drift, with the replicas settling in precharge
+   signoff sim of the model bench at the five corners (build/lead/model1 in the lead's tree) read
+   -12.7% at tt, -11.7% at ff_hot and -16.5% at ss_cold_high after the high drift. At tt the
+   transistors' output overshot after pre's fall and came back to the reset value from below, 1.78 mV
+   low 50 ns after pre's fall and 0.71 mV low 100 ns after it (244.3 ns recovery). The model came
+   from above (0.83 mV high 50 ns after pre's fall) and was inside the band by 213.2 ns. The
+   release tables leave the opposite tails after the two precharges (+1.9 mV and +1.6 mV 100 ns
+   after pre's fall from three quarters of the supply and vdda after 100 ns, -0.7 mV and -0.8 mV
+   after 200 ns), and the 150 ns case had the long precharge's tail at every corner. The linear mix
+   gave it half of each. In the bias block run vbp was still 67 mV below its running level when pre
+   fell after 100 ns at tt, so the wake network's replicas were still moving the bias lines.
+
+   A first fix took the replicas' settling as the reference's cold start (t_bias_cold_ns) and
+   mixed by an exponential decay. This met tt (+0.2%) but gave only 0.74 of the long tables at
+   ss_hot, where the cold start takes 219 ns, and read -12.6% there and -8.7% at ss_cold_high
+   (build/model2/copy). The bias block run now adds a third run that holds pre for ten times the
+   sequencer's precharge, and the bench reads t_copy_ns, from pd's fall until vbn and vbp stay
+   within 1% of the levels they hold before pre falls (117.0 ns at tt, 122.8 ns at ss_hot). The
+   model moves from the release tables to the long ones in step with the precharge's length and
+   takes the long ones alone from t_copy_ns on.
+   signoff sim of the model bench at the five corners (build/model2/arrival) meets model_wake,
+   model_settling and model_level, and model_recovery reads:
+
+   +--------------+----------+--------------+--------------+
+   | Corner       | t_copy   | Low drift    | High drift   |
+   +==============+==========+==============+==============+
+   | tt           | 117.0 ns | -4.2%        | +0.8%        |
+   +--------------+----------+--------------+--------------+
+   | ss_cold      | 107.3 ns | -0.7%        | +4.2%        |
+   +--------------+----------+--------------+--------------+
+   | ss_hot       | 122.8 ns | -3.1%        | +5.2%        |
+   +--------------+----------+--------------+--------------+
+   | ff_hot       | 105.3 ns | +8.9%        | +0.5%        |
+   +--------------+----------+--------------+--------------+
+   | ss_cold_high | 120.9 ns | -5.0%        | +0.6%        |
+   +--------------+----------+--------------+--------------+
+
+   The low drift at ff_hot is now the worst case (237.7 ns against 218.3 ns), since it also takes
+   the long tables in full.

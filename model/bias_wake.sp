@@ -14,10 +14,11 @@ Vinp inps 0 0.9
 Rinp inps inp 1k
 
 * POWER-DOWN AND PRECHARGE
-* The second run holds pre low, so that the bias starts up without the precharge.
-.param prehigh=1
+* The second run holds pre low, so that the bias starts up without the precharge, and the third
+* holds it ten times as long, so that the replicas settle while pre is high.
+.param prehigh=1 prehold=1
 Vpd pd_in 0 PWL(0 {vdd} {trelease} {vdd} {trelease+1n} 0)
-Vpre pre_in 0 PWL(0 {prehigh*vdd} {trelease+tpre} {prehigh*vdd} {trelease+tpre+1n} 0)
+Vpre pre_in 0 PWL(0 {prehigh*vdd} {trelease+tpre*prehold} {prehigh*vdd} {trelease+tpre*prehold+1n} 0)
 xbuf_pd pd_in vssa vssa vdda vdda pd sky130_fd_sc_hd__buf_2
 xbuf_pre pre_in vssa vssa vdda vdda pre sky130_fd_sc_hd__buf_2
 
@@ -39,5 +40,10 @@ alterparam prehigh=0
 reset
 tran 0.1n 12u 0 5n
 wrdata bias_cold.txt v(vbn) v(vbp) v(pd) v(pre)
+alterparam prehigh=1
+alterparam prehold=10
+reset
+tran 0.1n 3u 0 1n
+wrdata bias_hold.txt v(vbn) v(vbp) v(pd) v(pre)
 .endc
 .end

@@ -14,6 +14,7 @@ module frostamp_model #(
     parameter real   t_bias_ns               = 10.0,    // later of pd's and pre's fall to the bias settled
     parameter real   t_bias_cold_ns          = 1000.0,  // the same without a full precharge
     parameter real   bias_precharge_ns       = 100.0,   // pre's length in the block run that gave t_bias_ns
+    parameter real   t_copy_ns               = 0.0,     // pd's fall to the replicas settled with pre held, 0 for twice bias_precharge_ns
     parameter real   cs_pf                   = 4.0,
     parameter real   cf_pf                   = 1.0,
     parameter real   cin_pf                  = 0.45,    // op-amp input and the rest of sum
@@ -46,12 +47,13 @@ module frostamp_model #(
     localparam real SLEW_FALL = (slew_fall_v_per_s > 0.0 ? slew_fall_v_per_s : slew_v_per_s) * 1.0e-9;
     localparam real RESET_RISE = slew_reset_rise_v_per_s > 0.0 ? slew_reset_rise_v_per_s * 1.0e-9 : SLEW_RISE;
     localparam real RESET_FALL = slew_reset_fall_v_per_s > 0.0 ? slew_reset_fall_v_per_s * 1.0e-9 : SLEW_FALL;
+    localparam real COPY_ARRIVAL_NS = t_copy_ns > 0.0 && t_copy_ns < 2.0 * bias_precharge_ns ? t_copy_ns
+                                      : 2.0 * bias_precharge_ns;
     localparam real TAU_RUN_NS = 1.0e9 / (2.0 * PI * gb_hz);
     localparam real TAU_RESET_RISE = tau_reset_rise_ns > 0.0 ? tau_reset_rise_ns : TAU_RUN_NS;
     localparam real TAU_RESET_FALL = tau_reset_fall_ns > 0.0 ? tau_reset_fall_ns : TAU_RUN_NS;
     localparam real TAU_AMP = tau_amp_ns > 0.0 ? tau_amp_ns : TAU_RUN_NS / BETA_AMP;
     localparam real TAU_PRE_AMP = 1.0e9 / (2.0 * PI * BETA_AMP * gb_pre_hz);
-    localparam real BIAS_BAND = 0.01;    // t_bias_cold_ns ends this close to the final bias
     localparam real SETTLED_V = 1.0e-6;  // refresh stops this close to the target
     localparam real TIME_EPS = 1.0e-3;   // ns, below the 1 ps precision
     localparam int  RAIL_POINTS = 2048;
@@ -371,16 +373,11 @@ module frostamp_model #(
         replay_from_ns = start_ns - release_ns;
     endtask
 
-    // After a full precharge the reset follows the release tables from pre's fall, mixed by the
-    // precharge's length between the block runs' two lengths, since a longer precharge lets the
-    // replica pull vbn further. The replica copies the reference's beta multiplier and starts with
-    // pd's fall, so its distance from its final level is taken to decay as the reference's does
-    // from a cold start, and the mix follows that decay rather than the length itself. The
-    // output's distance at pre's fall from the mix's start decays at the reset's time constant.
-    function automatic real copy_left(input real precharge_ns);
-        return $exp(-precharge_ns * $ln(1.0 / BIAS_BAND) / t_bias_cold_ns);
-    endfunction
-
+    // After a full precharge the reset follows the release tables from pre's fall, mixed by how far
+    // the replicas have come. They start with pd's fall and move the bias lines towards their own
+    // levels until t_copy_ns, so the long tables take over in step with the precharge's length and
+    // fully once the replicas have settled. The output's distance at pre's fall from the mix's
+    // start decays at the reset's time constant.
     function automatic real released_at(input real when_ns);
         if (long_count == 0)
             return mixed_at(RELEASE_FIRST, release_count, when_ns);
@@ -392,10 +389,13 @@ module frostamp_model #(
         motion = RELEASE;
         replay_from_ns = start_ns - pre_fall_ns;
         if (replay_from_ns < TIME_EPS) begin
-            long_share = (copy_left(bias_precharge_ns) - copy_left(pre_fall_ns - pre_rise_ns))
-                         / (copy_left(bias_precharge_ns) - copy_left(2.0 * bias_precharge_ns));
+            long_share = COPY_ARRIVAL_NS > bias_precharge_ns + TIME_EPS
+                         ? (pre_fall_ns - pre_rise_ns - bias_precharge_ns) / (COPY_ARRIVAL_NS - bias_precharge_ns)
+                         : 1.0;
             if (long_share < 0.0)
                 long_share = 0.0;
+            if (long_share > 1.0)
+                long_share = 1.0;
             release_offset = start_v - released_at(0.0);
             release_tau = release_offset > 0.0 ? TAU_RESET_FALL : TAU_RESET_RISE;
         end

@@ -140,13 +140,25 @@ def test_longer_precharge_mixes_in_the_long_release_tables(tmp_path):
     write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
     write_tables(tmp_path / "releases.txt", RELEASE_TABLES)
     write_tables(tmp_path / "long.txt", [table + 0.1 for table in RELEASE_TABLES])
-    # The deck's 100 ns precharge is one and a half of the block runs' here, and the replica's
-    # distance halves in each block run's length, so the long tables' share is (1/2 - 1/2^1.5)/(1/2 - 1/4).
-    block_ns = 200.0 / 3
+    # the deck's 100 ns precharge is one and a half of the block runs' here, so half of the long tables
     _, run = model_run(tmp_path, rail_file="rails.txt", release_file="releases.txt", long_release_file="long.txt",
-                       bias_precharge_ns=block_ns, t_bias_cold_ns=block_ns * math.log(100) / math.log(2),
-                       tau_reset_rise_ns=20.0, tau_reset_fall_ns=20.0)
-    share = (0.5 - 0.5 ** 1.5) / 0.25
+                       bias_precharge_ns=200.0 / 3, tau_reset_rise_ns=20.0, tau_reset_fall_ns=20.0)
+    time, out = run["time"], run["v(out)"]
+    pre_falls = measure.edges(time, run["v(pre)"], rising=False)[1:]
+    for fall, table in zip(pre_falls, (RELEASE_TABLES[0], RELEASE_TABLES[2])):
+        assert measure.value_at(time, out, fall + 300e-9) == pytest.approx(table[300] + 0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("copy_ns,share", [(250.0 / 3, 1.0), (325.0 / 3, 0.8), (200.0, 0.5)])
+def test_long_release_tables_take_over_as_the_replicas_settle(tmp_path, copy_ns, share):
+    write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
+    write_tables(tmp_path / "releases.txt", RELEASE_TABLES)
+    write_tables(tmp_path / "long.txt", [table + 0.1 for table in RELEASE_TABLES])
+    # The deck's 100 ns precharge is half a block run past the short one's 200/3 ns, and a replica
+    # that settles later than the long run's precharge counts as settled at its end.
+    _, run = model_run(tmp_path, rail_file="rails.txt", release_file="releases.txt", long_release_file="long.txt",
+                       bias_precharge_ns=200.0 / 3, t_copy_ns=copy_ns, tau_reset_rise_ns=20.0,
+                       tau_reset_fall_ns=20.0)
     time, out = run["time"], run["v(out)"]
     pre_falls = measure.edges(time, run["v(pre)"], rising=False)[1:]
     for fall, table in zip(pre_falls, (RELEASE_TABLES[0], RELEASE_TABLES[2])):
