@@ -389,9 +389,10 @@ module frostamp_model #(
         motion = RELEASE;
         replay_from_ns = start_ns - pre_fall_ns;
         if (replay_from_ns < TIME_EPS) begin
-            long_share = COPY_ARRIVAL_NS > bias_precharge_ns + TIME_EPS
-                         ? (pre_fall_ns - pre_rise_ns - bias_precharge_ns) / (COPY_ARRIVAL_NS - bias_precharge_ns)
-                         : 1.0;
+            // replicas that settle within the short run's precharge leave the release tables for it
+            long_share = (pre_fall_ns - pre_rise_ns - bias_precharge_ns)
+                         / (COPY_ARRIVAL_NS > bias_precharge_ns + TIME_EPS ? COPY_ARRIVAL_NS - bias_precharge_ns
+                                                                          : TIME_EPS);
             if (long_share < 0.0)
                 long_share = 0.0;
             if (long_share > 1.0)

@@ -165,6 +165,18 @@ def test_long_release_tables_take_over_as_the_replicas_settle(tmp_path, copy_ns,
         assert measure.value_at(time, out, fall + 300e-9) == pytest.approx(table[300] + 0.1 * share, abs=1e-3)
 
 
+def test_replicas_settled_early_leave_the_block_runs_precharge_on_the_release_tables(tmp_path):
+    write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
+    write_tables(tmp_path / "releases.txt", RELEASE_TABLES)
+    write_tables(tmp_path / "long.txt", [table + 0.1 for table in RELEASE_TABLES])
+    _, run = model_run(tmp_path, rail_file="rails.txt", release_file="releases.txt", long_release_file="long.txt",
+                       bias_precharge_ns=100.0, t_copy_ns=50.0, tau_reset_rise_ns=20.0, tau_reset_fall_ns=20.0)
+    time, out = run["time"], run["v(out)"]
+    pre_falls = measure.edges(time, run["v(pre)"], rising=False)[1:]
+    for fall, table in zip(pre_falls, (RELEASE_TABLES[0], RELEASE_TABLES[2])):
+        assert measure.value_at(time, out, fall + 300e-9) == pytest.approx(table[300], abs=1e-3)
+
+
 def test_release_tables_unlike_the_precharge_tables_stop_the_model(tmp_path):
     write_tables(tmp_path / "rails.txt", PRECHARGE_TABLES)
     write_tables(tmp_path / "releases.txt", RELEASE_TABLES[:2])
