@@ -14,6 +14,7 @@ module frostamp_model #(
     parameter real   t_bias_ns               = 10.0,    // later of pd's and pre's fall to the bias settled
     parameter real   t_bias_cold_ns          = 1000.0,  // the same without a full precharge
     parameter real   bias_precharge_ns       = 100.0,   // pre's length in the block run that gave t_bias_ns
+    parameter real   t_copy_ns               = 0.0,     // pd's fall to the replicas settled with pre held, 0 for twice bias_precharge_ns
     parameter real   cs_pf                   = 4.0,
     parameter real   cf_pf                   = 1.0,
     parameter real   cin_pf                  = 0.45,    // op-amp input and the rest of sum
@@ -46,6 +47,8 @@ module frostamp_model #(
     localparam real SLEW_FALL = (slew_fall_v_per_s > 0.0 ? slew_fall_v_per_s : slew_v_per_s) * 1.0e-9;
     localparam real RESET_RISE = slew_reset_rise_v_per_s > 0.0 ? slew_reset_rise_v_per_s * 1.0e-9 : SLEW_RISE;
     localparam real RESET_FALL = slew_reset_fall_v_per_s > 0.0 ? slew_reset_fall_v_per_s * 1.0e-9 : SLEW_FALL;
+    localparam real COPY_ARRIVAL_NS = t_copy_ns > 0.0 && t_copy_ns < 2.0 * bias_precharge_ns ? t_copy_ns
+                                      : 2.0 * bias_precharge_ns;
     localparam real TAU_RUN_NS = 1.0e9 / (2.0 * PI * gb_hz);
     localparam real TAU_RESET_RISE = tau_reset_rise_ns > 0.0 ? tau_reset_rise_ns : TAU_RUN_NS;
     localparam real TAU_RESET_FALL = tau_reset_fall_ns > 0.0 ? tau_reset_fall_ns : TAU_RUN_NS;
@@ -370,10 +373,11 @@ module frostamp_model #(
         replay_from_ns = start_ns - release_ns;
     endtask
 
-    // After a full precharge the reset follows the release tables from pre's fall, mixed by the
-    // precharge's length between the block runs' two lengths, since a longer precharge lets the
-    // replica pull vbn further. The output's distance at pre's fall from the mix's start decays at
-    // the reset's time constant.
+    // After a full precharge the reset follows the release tables from pre's fall, mixed by how far
+    // the replicas have come. They start with pd's fall and move the bias lines towards their own
+    // levels until t_copy_ns, so the long tables take over in step with the precharge's length and
+    // fully once the replicas have settled. The output's distance at pre's fall from the mix's
+    // start decays at the reset's time constant.
     function automatic real released_at(input real when_ns);
         if (long_count == 0)
             return mixed_at(RELEASE_FIRST, release_count, when_ns);
@@ -385,7 +389,10 @@ module frostamp_model #(
         motion = RELEASE;
         replay_from_ns = start_ns - pre_fall_ns;
         if (replay_from_ns < TIME_EPS) begin
-            long_share = (pre_fall_ns - pre_rise_ns - bias_precharge_ns) / bias_precharge_ns;
+            // replicas that settle within the short run's precharge leave the release tables for it
+            long_share = (pre_fall_ns - pre_rise_ns - bias_precharge_ns)
+                         / (COPY_ARRIVAL_NS > bias_precharge_ns + TIME_EPS ? COPY_ARRIVAL_NS - bias_precharge_ns
+                                                                          : TIME_EPS);
             if (long_share < 0.0)
                 long_share = 0.0;
             if (long_share > 1.0)
