@@ -255,6 +255,13 @@ Mismatch at ss_cold_high not run
 Sequencer and model
 -------------------
 
+Sequencer cells from their schematics
+   With READY_CYCLES at 36 the flow chose eight cells (a211oi_1, a211oi_2, clkinv_1, mux2_2,
+   nand3b_1, nand4_1, nor2b_1 and nor3_4) that the list of kit cells taken from the kit's layouts
+   did not hold, so ``make signoff`` at commit 9151858 simulated them from the kit's SPICE netlists
+   and judged the idd rows on the schematic. The list now holds exactly the cells of the routed
+   netlist and the testbenches' drivers.
+
 Model testbench gave no figure at sf_cold
    The model testbench held the op-amp's open-loop operating point in precharge within 0.2 V of
    0.9 V. At sf, 1.62 V, -40 C the precharge leaves the unity loop with almost no gain, and the
