@@ -385,4 +385,5 @@ Model recovery too fast after the high drift, with the replicas settling in prec
    +--------------+----------+--------------+--------------+
 
    The low drift at ff_hot is now the worst case (237.7 ns against 218.3 ns), since it also takes
-   the long tables in full.
+   the long tables in full. signoff run of the whole configuration at commit 9f561db
+   (build/model2/final) gives the same figures and passes.
