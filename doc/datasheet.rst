@@ -2,14 +2,13 @@ frostamp datasheet
 ==================
 
 frostamp is a switched-capacitor gain-of-4 stage for the readout of a low-power sensor chip, in
-SKY130 at 1.8 V. It wakes from power-down to an output within 0.8 mV of its final value in 714 to
-990 ns at the four sign-off corners (903 to 1399 ns in 30 fixed-seed mismatch samples at ss_cold),
-and settles an 0.8 V output step to 0.8 mV in at most 472 ns. Asleep it draws 9.0 nA at ff_hot
-with the sequencer's clock stopped, and 20.8 to 28.8 uA with the clock left running. Its op-amp is
-the two-stage Miller amplifier of "A system for the design of CMOS operational amplifiers"
-(section 2.2), sized by that paper's worst-case procedure. A wake sequencer in sky130_fd_sc_hd
-orders power-up, the precharge and the start of the conversions, and a real-number model in
-SystemVerilog stands in for the stage in chip simulations.
+SKY130 at 1.8 V. It wakes from power-down to an output within 0.8 mV of its final value in 970.9 to
+1217.0 ns at the five sign-off corners, and settles an 0.8 V output step to 0.8 mV in at most
+470.6 ns. Asleep it draws 9.6 nA at ff_hot with the sequencer's clock stopped, and 21.9 to 30.0 uA
+with the clock left running. Its op-amp is the two-stage Miller amplifier of "A system for the
+design of CMOS operational amplifiers" (section 2.2), sized by that paper's worst-case procedure.
+A wake sequencer in sky130_fd_sc_hd orders power-up, the precharge and the start of the
+conversions, and a real-number model in SystemVerilog stands in for the stage in chip simulations.
 
 The stage samples vin on Cs (4 pF) against the op-amp's own virtual ground while the op-amp sits in
 unity gain, and then moves the charge into Cf (1 pF) when the bottom plate of Cs is switched to
@@ -50,10 +49,9 @@ Pins
 
 Every pin of frostamp is on the vdda domain. The logic inputs drive CMOS gates on vdda and expect
 full-swing levels. The testbenches drive them from the kit's sky130_fd_sc_hd__buf_2 on vdda, so
-the levels tested are that cell's full-swing output levels. The capacitance is that of
-``bench/pins.sp`` at 1 MHz, with the stage awake in the reset phase (phi1 and phi1e high, phi2
-low), over the four corners (``signoff sim signoff/frostamp.toml pins`` at commit 46405d8, on the
-flat extraction of the drawn stage).
+the levels tested are that cell's full-swing output levels. The capacitance is that of the pins
+testbench (``bench/pins.sp``) at 1 MHz on the flat extraction of the drawn stage, with the stage
+awake in the reset phase (phi1 and phi1e high, phi2 low), over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +68,11 @@ flat extraction of the drawn stage).
    * - vin
      - input
      - signal, 0.8 to 1.0 V, sampled while phi1 is high
-     - 4.16 to 5.15 pF while sampling (Cs and the phi1 switch)
+     - 4.09 to 5.12 pF while sampling (Cs and the phi1 switch)
    * - vcm
      - input
      - common-mode reference, 0.9 V
-     - 252 to 270 fF
+     - 252 to 268 fF
    * - out
      - output
      - 0.5 to 1.3 V into the next stage's 2 pF
@@ -94,11 +92,11 @@ flat extraction of the drawn stage).
    * - pd
      - input
      - power-down, high
-     - 76.4 to 76.6 fF
+     - 76.5 to 76.8 fF
    * - pre
      - input
      - precharge, high; acts only while pd is low
-     - 36.0 fF
+     - 36.2 to 36.3 fF
    * - clk, rst_n, wake
      - input
      - of frostamp_seq: 50 MHz clock, asynchronous reset (low), wake request (high)
@@ -198,14 +196,14 @@ testbench stops the clock on the sixth edge and checks the sleep state.
      - Max
      - Unit
    * - t_pre: pd's fall to pre's fall (PRE_CYCLES = 5)
-     -
-     - 100
-     -
+     - 99.9
+     - 99.9
+     - 99.9
      - ns
    * - t_ready: pd's fall to ready (READY_CYCLES = 36)
-     - @@
-     - @@
-     - @@
+     - 719.7
+     - 719.8
+     - 719.9
      - ns
    * - Between successive phase edges (phi1e, phi1, phi2 and back)
      - 5
@@ -228,14 +226,14 @@ testbench stops the clock on the sixth edge and checks the sleep state.
      -
      - ns
    * - t_wake: pd's fall to out within 0.8 mV of 1.3 V (limit 2000)
-     - 714.2
-     - 810.7
-     - 990.4
+     - 970.9
+     - 1066.2
+     - 1217.0
      - ns
    * - Settling from phi2's rise to 0.8 mV of the final value (limit 1000)
-     - 241.5
-     - 325.5
-     - 472.4
+     - 231.3
+     - 324.1
+     - 470.6
      - ns
    * - Clock after wake's fall
      - 6 rising edges
@@ -243,18 +241,18 @@ testbench stops the clock on the sixth edge and checks the sleep state.
      -
      -
 
-The intervals of the sequencer are clock cycles at 50 MHz; the measured t_ready is that of the
-wake testbench, whose clock edge and d_cosim bridges add a fraction of a nanosecond. The phase
-intervals are those that the testbenches apply: 5 ns between phases in the settle, idd, loop and
-noise testbenches, 10 ns (half a clock cycle) in the wake testbench, 4 us of amplification and
-1 us of reset in the settle testbench. The wake and settling figures are those of the
-electrical characteristics below.
+The sequencer's intervals are counts of the 50 MHz clock. t_pre and t_ready are measured in the
+wake testbench after both drifts, and differ from the counts by the delays of its d_cosim bridges
+and buffers. The phase intervals are those that the testbenches apply: 5 ns between phases in the
+settle, idd, loop and noise testbenches, 10 ns (half a clock cycle) in the wake testbench, 4 us of
+amplification and 1 us of reset in the settle testbench. The wake and settling figures are those
+of the electrical characteristics below.
 
 Ready is placed so that phi1e first falls at least 100 ns after sum has recovered to within 0.1 mV
 of its value at that fall, after a drift to either rail. An error left on sum then is frozen on Cs
 and lasts through the first conversion. The wake testbench reports this margin (own row
-wake_reset_margin). It is @@MARGIN_MIN ns at the slowest corner (@@MARGIN_CORNER), and @@MARGIN_MM ns in the slowest of
-30 mismatch samples at ss_cold and ss_cold_high (Verification).
+wake_reset_margin). The least margin is 219.0 ns, at ss_cold. With mismatch the least is 187.4 ns,
+also at ss_cold, in 30 samples at each of ss_cold and ss_cold_high (Known limits).
 
 Electrical characteristics
 --------------------------
@@ -262,7 +260,9 @@ Electrical characteristics
 Min and max are taken over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high
 resistors and capacitors), ss_hot (ss, 1.62 V, 85 C, high), ff_hot (ff, 1.98 V, 85 C, low) and
 ss_cold_high (ss, 1.98 V, -40 C, low), and typ is tt. A figure given at fewer corners names them.
-Every figure in this datasheet comes from ``make signoff`` at commit @@X.
+Every simulated figure in this datasheet comes from ``make signoff`` at commit 568b02c, except the
+mismatch figures in Timing and Known limits, which name their own run. The sizing figures in the
+last two sections are calculations of the sizing scripts.
 
 Sources, in signoff's words:
 
@@ -286,44 +286,44 @@ Sources, in signoff's words:
      - Source
    * - Settling to 0.8 mV of the final value (limit 1000)
      - 0.8 V output step, from phi2's rise
-     - 241.5
-     - 325.5
-     - 472.4
+     - 231.3
+     - 324.1
+     - 470.6
      - ns
      - met
    * - Wake, pd's fall to within 0.8 mV of the final 1.3 V (limit 2000)
      - vin 1.0 V, out at a rail during the sleep, worse of vssa and vdda
-     - 714.2
-     - 810.7
-     - 990.4
+     - 970.9
+     - 1066.2
+     - 1217.0
      - ns
      - met, sequencer in d_cosim
    * - Closed-loop gain (limits 3.92 to 4.08, 3.96 to 4.04 at tt)
      - 0.8 V and 1.0 V inputs
-     - 3.987
+     - 3.992
      - 3.997
-     - 4.004
+     - 4.001
      -
      - met
    * - Input offset of the stage, charge injection included (limit 2)
      - (out - vcm)/gain - (vin - vcm), no mismatch
-     - -1.456
-     - 0.875
-     - 1.520
+     - -0.530
+     - 0.115
+     - 0.488
      - mV
      - met
    * - Input offset sigma of the stage (limit 3)
      - 30 fixed-seed mismatch samples, tt
      -
-     - 0.334
+     - 0.222
      -
      - mV
      - met
    * - Systematic input offset of the op-amp (limit 2)
      - unity gain at 0.9 V, no mismatch
-     - 0.034
-     - 0.041
-     - 0.063
+     - -0.063
+     - -0.041
+     - -0.034
      - mV
      - met
    * - Input offset sigma of the op-amp (limit 3)
@@ -335,65 +335,65 @@ Sources, in signoff's words:
      - met
    * - Output noise, integrated 1 kHz to 1 GHz (stretch limit 300)
      - amplification phase, .noise estimate, no sampled kT/C
-     - 226.9
-     - 275.4
-     - 317.7
+     - 226.6
+     - 275.0
+     - 317.4
      - uV rms
      - missed at ff_hot
    * - Phase margin, amplification phase (limit 55)
      -
-     - 86.84
-     - 87.65
-     - 91.21
+     - 86.89
+     - 87.69
+     - 91.26
      - deg
      - met
    * - Phase margin, reset phase (limit 45)
      -
-     - 69.23
-     - 71.75
-     - 76.81
+     - 67.89
+     - 70.47
+     - 70.47
      - deg
      - met
    * - Gain margin, amplification phase (own limit 10)
      -
-     - 24.33
-     - 25.08
-     - 26.14
+     - 23.79
+     - 25.01
+     - 26.06
      - dB
      - met
    * - Gain margin, reset phase (own limit 10)
      -
-     - 15.38
-     - 16.50
-     - 17.53
+     - 14.95
+     - 16.65
+     - 18.98
      - dB
      - met
    * - Loop crossover, amplification phase
      -
-     - 2.17
-     - 2.87
-     - 3.80
+     - 2.18
+     - 2.89
+     - 3.99
      - MHz
      - met
    * - Loop crossover, reset phase
      -
-     - 9.53
-     - 14.63
-     - 19.33
+     - 7.15
+     - 14.32
+     - 20.06
      - MHz
      - met
    * - Supply current, amplifying (limit 400 at tt)
-     - averaged over a clock cycle; tt and ff_hot
+     - averaged over a clock cycle, at tt and ff_hot only
      -
-     - 233.2
-     - 321.6
+     - 233.1
+     - 321.7
      - uA
      - met
    * - Supply current, power-down (limit 300 at ff_hot)
-     - pd and pre high, sequencer asleep with its clock stopped; tt and ff_hot
+     - pd and pre high, sequencer asleep with its clock stopped, at tt and ff_hot only
      -
-     - 1.53
-     - 8.97
+     - 1.65
+     - 9.57
      - nA
      - met
    * - Reference current after a slow supply ramp and a power-down release (limit 1)
@@ -405,91 +405,109 @@ Sources, in signoff's words:
      - met
    * - Reference restart from power-down
      -
-     - 9.1
+     - 8.6
      - 12.0
      - 21.9
      - ns
      - met
    * - Sequencer current, clock running, asleep
      - 50 MHz
-     - 20.85
-     - 24.05
-     - 28.76
+     - 21.93
+     - 25.13
+     - 30.04
      - uA
      - seq_idd testbench, no row
    * - Sequencer current, clock running, counting
      - 50 MHz
-     - 26.75
-     - 30.90
-     - 37.35
+     - 28.23
+     - 32.55
+     - 39.11
      - uA
      - seq_idd testbench, no row
    * - Model wake error against the transistors (limit 10)
      - worse of the two drifts
-     - 1.12
-     - 1.31
-     - 3.66
+     - 0.27
+     - 0.94
+     - 1.98
      - %
      - model
    * - Model reset recovery error (own limit -10 to 10)
      - pd's fall to 0.8 mV of the reset value, worse drift
-     - -1.38
-     - -1.38
-     - 6.31
+     - -5.00
+     - -4.24
+     - 8.89
      - %
      - model
    * - Model amplification settling error (own limit -10 to 10)
      - phi2's rise to 0.8 mV of the final value, worse drift
-     - -7.27
-     - 3.29
-     - 9.24
+     - -0.73
+     - 3.13
+     - 8.59
      - %
      - model
+   * - Model output level less the transistors' (own limit -0.8 to 0.8)
+     - final value of the wake conversion, worse drift
+     - -0.638
+     - 0.191
+     - 0.191
+     - mV
+     - model
 
-Each drawn cell also passes its own configuration of kind analog at tt, ss_cold and ff_hot, with
-zero DRC errors (Magic's full rules and the kit's KLayout deck) and an LVS match, in
-``signoff run`` of each at commit b52c3eb. The frostamp row is signoff/frostamp_top.toml's, from
-the settle testbench on the flat extraction:
+Each drawn cell also passes its own configuration of kind analog at the five corners, with zero
+DRC errors (Magic's full rules and the kit's KLayout deck) and an LVS match. The frostamp row is
+``signoff/frostamp_top.toml``'s, from the settle testbench on the flat extraction:
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 34 12 12 12 12
+   :widths: 16 28 10 10 10 10 10 10
 
    * - Cell
      - Own row
      - tt
      - ss_cold
+     - ss_hot
      - ff_hot
+     - ss_cold_high
      - Limit
    * - frostamp_opamp
      - open-loop DC gain into 2 pF (dB)
      - 83.62
      - 80.66
+     - 80.99
      - 83.87
+     - 85.40
      - >= 60
    * - frostamp_bias
      - reference current (uA)
      - 10.02
      - 7.06
+     - 9.48
      - 13.86
+     - 10.90
      - 5 to 20
    * - frostamp_sc
      - Cs/Cf from an AC testbench
-     - 3.9989
-     - 4.0063
-     - 3.9905
+     - 3.9986
+     - 4.0026
+     - 4.0027
+     - 3.9939
+     - 3.9939
      - 3.98 to 4.02
    * - frostamp_wake
      - precharged vbn less the reference's (mV)
-     - -0.16
-     - 1.08
-     - -3.86
+     - -0.72
+     - -0.74
+     - -1.02
+     - -0.88
+     - -0.61
      - -5 to 5
    * - frostamp
      - closed-loop gain of the whole drawn stage
      - 3.997
-     - 4.004
-     - 3.987
+     - 4.001
+     - 4.000
+     - 3.992
+     - 3.993
      - 3.92 to 4.08
 
 Sequencer
@@ -513,11 +531,11 @@ sets the setup slack below, and pd, pre and ready are given 10 ns of output dela
      - Slow
      - Fast
    * - Worst setup slack (ns)
-     - 4.500
+     - 4.503
      - 4.858
    * - Worst hold slack (ns)
-     - 0.628
-     - 0.157
+     - 0.625
+     - 0.156
    * - Routing violations
      - 0
      -
@@ -550,7 +568,8 @@ phase. Block runs from five levels at which the power-down left the output (vssa
 and three quarters of the supply, vdda) give the precharge response from pd's fall and the reset
 from pre's fall after the sequencer's precharge and after twice it. The model mixes the two runs
 whose levels enclose the one it was left at, by that level, and the two precharge lengths by the
-length it saw.
+length it saw. The longer run takes over fully once the wake network's replicas have settled
+(t_copy, from a block run that holds pre high).
 
 The reset target is vcm + vos. In amplification the target follows from charge conservation, with
 v_bottom,1 the bottom plate's voltage sampled when phi1e falls, v_bottom,2 the plate's drive while
@@ -576,86 +595,112 @@ of model and transistors for each drift.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 30 14 14 14 14 14
 
    * - Parameter
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
+     - ss_cold_high
    * - gb_mhz, running
      - 15.84
      - 11.81
-     - 11.82
+     - 11.81
      - 21.17
+     - 22.10
    * - gb_pre_mhz, pre high
-     - 2.94
-     - 0.79
-     - 2.27
-     - 5.18
+     - 2.91
+     - 0.73
+     - 2.97
+     - 5.37
+     - 3.86
    * - slew_v_per_us
      - 7.93
      - 4.64
      - 6.82
      - 11.96
+     - 9.22
    * - a0
      - 15165
      - 11219
      - 11259
      - 15780
+     - 18695
    * - a_pre
      - 14.5
-     - 4.4
-     - 17.7
-     - 22.5
+     - 4.2
+     - 19.9
+     - 22.8
+     - 14.8
    * - vos_mv
      - -0.041
      - -0.063
      - -0.053
      - -0.034
+     - -0.038
    * - t_bias_ns, t_bias_cold_ns
-     - 9.3, 49.1
-     - 12.4, 67.9
-     - 21.4, 219.1
-     - 10.5, 146.1
+     - 61.5, 49.1
+     - 10.2, 67.9
+     - 121.2, 219.1
+     - 18.7, 146.1
+     - 56.3, 106.8
+   * - t_copy_ns
+     - 117.0
+     - 107.3
+     - 122.8
+     - 105.3
+     - 120.9
    * - tau_amp_ns
-     - 52.7
-     - 74.8
-     - 71.4
-     - 39.3
+     - 52.4
+     - 74.4
+     - 71.0
+     - 39.1
+     - 37.5
    * - cs_pf, cf_pf (with parasitics)
-     - 4.23, 1.06
-     - 4.73, 1.18
-     - 4.74, 1.18
-     - 3.76, 0.94
+     - 4.20, 1.05
+     - 4.70, 1.18
+     - 4.70, 1.18
+     - 3.73, 0.93
+     - 3.73, 0.93
    * - Reset recovery, drift to vssa, model / transistors (ns)
-     - 243.0 / 246.4
-     - 345.7 / 352.4
-     - 296.8 / 298.7
-     - 184.9 / 187.6
+     - 271.1 / 283.1
+     - 511.9 / 515.7
+     - 313.8 / 323.7
+     - 237.7 / 218.3
+     - 235.7 / 248.1
    * - Reset recovery, drift to vdda, model / transistors (ns)
-     - 196.2 / 196.3
-     - 230.9 / 217.2
-     - 177.5 / 169.8
-     - 200.3 / 197.4
+     - 246.3 / 244.3
+     - 412.3 / 395.6
+     - 281.1 / 267.1
+     - 240.6 / 239.5
+     - 223.4 / 222.0
    * - Settling from phi2, drift to vssa, model / transistors (ns)
-     - 327.8 / 320.8
-     - 464.1 / 500.5
-     - 444.0 / 453.0
-     - 244.4 / 224.3
+     - 326.1 / 316.3
+     - 463.7 / 466.9
+     - 441.5 / 433.8
+     - 243.2 / 223.9
+     - 233.8 / 221.0
    * - Wake, model / transistors (ns)
-     - 817.8 / 810.7
-     - 959.5 / 990.4
-     - 934.0 / 942.8
-     - 734.4 / 714.2
+     - 1076.1 / 1066.2
+     - 1213.7 / 1217.0
+     - 1191.5 / 1183.7
+     - 993.2 / 973.9
+     - 983.8 / 971.0
    * - wake_error_pct, recovery_error_pct, settling_error_pct
-     - 1.31, -1.38, 3.29
-     - 3.66, 6.31, -7.27
-     - 1.12, 4.49, 2.35
-     - 2.91, 1.48, 9.24
+     - 0.94, -4.24, 3.13
+     - 0.27, 4.20, -0.73
+     - 0.67, 5.23, 1.80
+     - 1.98, 8.89, 8.59
+     - 1.32, -5.00, 5.75
+   * - level_error_mv
+     - 0.191
+     - -0.638
+     - 0.128
+     - 0.072
+     - 0.102
 
-The settling error at ff_hot (9.24%) has the least margin. The AC time constant is 5 to 7% longer
-than the tail of the transistors' transient step, which is most of it.
+The reset recovery error at ff_hot (8.89%) has the least margin against its 10% limit.
 
 Layout and views
 ----------------
@@ -664,10 +709,9 @@ Each drawn cell is one Magic Tcl script in ``layout/`` that places the kit's gen
 wires them with straight segments. The top level places the four leaves and routes between them on
 met4 and met5: each leaf brings its ports up to met5 pads, the routes run on met4 in the channels
 around the op-amp and on met5 over the leaves, and vdda and vssa rails run along the top and
-bottom, joined at the edges. The routes add 29 fF to out, 22 fF to vbn, 27 fF to vbp, 11 fF to
-sum, 19 fF to vcm and 48 fF to pd, against the leaves' own extraction (tt). The testbenches that
-wire the leaves themselves (loop, noise, offset, startup and the model's block runs) take the
-first five from ``bench/routes.spice``.
+bottom, joined at the edges. The testbenches that wire the leaves themselves (loop, noise, offset,
+startup and the model's block runs) take the routes' capacitance on out, vbn, vbp, sum and vcm
+from ``bench/routes.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +723,7 @@ first five from ``bench/routes.spice``.
      - Devices
      - Matching
    * - frostamp_opamp
-     - 95.9 by 57.9
+     - 96.6 by 57.9
      - 5592
      - 16 (136 extracted)
      - M1/M2 ABBA over BAAB with dummies, M3/M4 ABBA with dummies
@@ -689,24 +733,25 @@ first five from ``bench/routes.spice``.
      - 16 (25)
      - MN2's units around MN1 with dummies, MP1/MP2 interdigitated
    * - frostamp_wake
-     - 82.8 by 30.4
-     - 2573
-     - 24 (73)
-     - replicas on the fingers of the devices they copy
+     - 121.6 by 30.3
+     - 3689
+     - 34 (103)
+     - the copy's MP1, MP2 and mirror on the fingers of one pfet, beside the vbn units
    * - frostamp_sc
-     - 173.6 by 108.6
+     - 173.6 by 109.3
      - 18978
      - 40 (68)
      - 3x3 MIM array, Cf in the centre, Cs around it, dummy corners
    * - frostamp
      - 304.0 by 180.1
      - 54750
-     - 96 (302)
+     - 106 (332)
      - the four leaves
 
 Devices count the schematic's devices and, in brackets, the extracted ones, where every finger is
 a device. Every cell has zero DRC errors in Magic's full rules and the kit's KLayout deck, and an
-LVS match (``signoff run`` of each configuration at commit b52c3eb). The areas are signoff's.
+LVS match, in its own configuration. The areas are those that signoff's LVS reports, and the
+outlines and extracted devices those of its flat extraction.
 
 The LEF abstract ``build/lef/frostamp.lef`` (CLASS BLOCK) gives an outline of 304.0 by 180.1 um
 with its origin 225.5 um from the west edge and 63.6 um from the south edge, and these pins, in the
@@ -794,10 +839,10 @@ Verification
 ------------
 
 ``make check`` runs the unit tests, builds the layouts and the sequencer's netlist, and runs every
-configuration in ``signoff/``: the stage's rows at the four corners (``signoff/frostamp.toml``),
+configuration in ``signoff/``: the stage's rows at the five corners (``signoff/frostamp.toml``),
 and each drawn cell's own configuration of kind analog. signoff's fault check applies each planted
 fault in ``tests/faults/`` to a copy of the project, rebuilds what it names, and reruns the row
-that must catch it at every corner. The figures are those of ``make signoff`` at commit 46405d8.
+that must catch it at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -811,57 +856,57 @@ that must catch it at every corner. The figures are those of ``make signoff`` at
      - vos_sys, 25.0 to 35.4 mV
    * - layout_mirror_unit
      - one unit of the reference's MN2 drawn as a second MN1
-     - LVS of frostamp_bias
+     - LVS of frostamp_bias (MN1 W=10 against 5, MN2 W=15 against 20)
    * - seq_pre_with_pd
      - the sequencer releases pre on the same edge as pd, so the precharge never acts
      - seq_bench, 180 failures
    * - seq_ready_short
      - READY_CYCLES cut from 36 to 12, so ready rises 240 ns after pd
-     - seq_bench, 178 failures
+     - seq_bench, 384 failures
    * - seq_reset_stopping
      - the reset branch no longer clears the sleep flag, which only the routed netlist shows
-     - seq_reset, 100 unknown outputs
+     - seq_reset, 150 unknown outputs
    * - wake_vbn_link
      - the switch that joins the wake network's vbn replica to vbn takes the enable's complement,
        in the schematic and the layout
-     - settle, 722 to 2147 ns
+     - settle, 529.4 to 2131.1 ns, over 1000 ns at three corners
 
 Outside CI, ``make crossings`` and ``make mismatch`` run the crossings of the specification's
-ranges and 30 mismatch samples at ss_cold (``doc/crossings.rst``).
+ranges and 30 mismatch samples at each of ss_cold and ss_cold_high (``doc/crossings.rst``).
 
 Known limits
 ------------
 
-- The stretch noise row is missed at ff_hot (317.7 uV against 300 uV) and at two crossings. The
-  input pair, the reference's noise copied by M7, and the mirror dominate. Three attempts are
-  recorded in ``doc/failures.rst``, and the one that met the row gave up settling and wake margin.
-- The stage's offset moves from -1.46 mV at ff_hot to +1.52 mV at ss_cold, and reaches 1.93 mV at
-  the crossing ss_cold_rc_low, against 2 mV. It comes from the charge that the feedback switch and
-  its dummies leave on sum. A constant offset does not change the step gain.
+- The stretch noise row is missed at ff_hot (317.4 uV against 300 uV). The input pair, the
+  reference's noise copied by M7, and the mirror dominate. Three attempts are recorded in
+  ``doc/failures.rst``, and the one that met the row gave up settling and wake margin.
+- The stage's offset without mismatch runs from -0.530 mV (ff_hot) to 0.488 mV (ss_cold_high),
+  within +-1 mV. It comes from the charge that the feedback switch and its dummies leave on sum. A
+  constant offset does not change the step gain.
+- The sign-off runs mismatch only for the two offset sigmas at tt. A run of 30 mismatch samples at
+  each of ss_cold and ss_cold_high (``signoff run crossings/mismatch.toml`` at commit 08de91d,
+  whose stage is this release's) meets every row. The wake takes 938.7 to 1287.1 ns, the longest at
+  ss_cold, and settling takes at most 573.2 ns. The wake reset margin is at least 187.4 ns at
+  ss_cold and 380.8 ns at ss_cold_high. The stage's offset sigma is 0.234 mV at ss_cold and
+  0.224 mV at ss_cold_high. The loop keeps at least 86.46 and 65.42 deg of phase margin and 21.97
+  and 13.08 dB of gain margin in the amplification and reset phases.
 - The schematic's multi-finger devices bin on their finger width, and the extracted fingers are
-  separate devices. At ss, -40 C a scratch run gave 182.6 uA for one nfet of W=90 nf=18 against
-  180.1 uA for 18 devices of W=5, so schematic and extracted currents differ by about 1% at ss.
-- At sf, -40 C, with the output at 1.3 V, Vds1 is 0.133 V in a scratch operating point, short of the
-  0.15 V budget. No row moves there (``doc/crossings.rst``, entry R15 of the design review).
-- With mismatch at ss_cold the wake reaches 1398.6 ns (limit 2000 ns), and 17 of 30 samples take
-  longer than 1 us, because the reset phase after the drift to vssa is not always settled when
-  phi1e opens 470 ns after pd's fall. A later ready would buy margin at the cost of the wake at the
-  nominal corners.
-- frostamp_wake's own row is run at tt, ss_cold and ff_hot. At ss_hot the precharged vbn is about
-  3% low on the schematic, because the replica's resistor current follows the supply and the
-  reference's current follows temperature. The stage's wake at ss_hot is met (942.7 ns).
+  separate devices, so schematic and extracted currents differ slightly at ss.
+- At sf, -40 C, with the output at 1.3 V, a scratch operating point puts Vds1 short of its 0.15 V
+  budget. No row moves there (``doc/crossings.rst``, entry R15 of the design review).
 - The sequencer's flow times the kit's slow Liberty at 1.60 V and 100 C, beyond the stage's range,
   and its fast Liberty at 1.95 V, the kit's highest, 30 mV under the stage's 1.98 V.
 - The supply current against sample rate (``make current-rate``) leaves out the precharge current
   above the active current and the sequencer's current with its clock running.
-- The top level is 54750 um2, about twice the sum of its leaves (28247 um2), because frostamp_sc's
-  height sets the channels. The reference's restart from power-down (9.1 to 21.9 ns) has no row.
+- The top level is 54750 um2, about 1.9 times the sum of its leaves (29363 um2), because
+  frostamp_sc's height sets the channels. The reference's restart from power-down (8.6 to
+  21.9 ns) has no row.
 - Antenna rules are not run by signoff's DRC, and the extraction has no wire resistance.
 
 Plots
 -----
 
-Each plot comes from ``make signoff`` at commit 46405d8 (``make plots`` and ``make current-rate``).
+Each plot is drawn from that run by ``make plots`` and ``make current-rate``.
 
 .. image:: wake.png
 
@@ -874,7 +919,7 @@ Each plot comes from ``make signoff`` at commit 46405d8 (``make plots`` and ``ma
 The average supply current in duty-cycled use comes from the model at tt, sampling each wake
 2000 ns after pd falls (the wake limit), with the active and power-down currents of the idd
 testbench at tt. It does not count the precharge current above the active current, nor the
-sequencer with its clock running (@@ uA while counting at tt, Electrical characteristics).
+sequencer with its clock running (32.55 uA while counting at tt, Electrical characteristics).
 
 .. image:: current_rate.png
 
@@ -927,7 +972,7 @@ job of a duty-cycled stage.
   pair runs in weak inversion (gm/Id of about 23 at 14 uA), which keeps the tail saturated at
   ss_cold, and the mirror load is W/L 42 so that M1 keeps its Vds with the output at 1.3 V.
 - Short channels. M1 to M7 are 1 um long, a tenth of the paper's length, and still give 80.7 to
-  83.9 dB of open-loop gain on the extracted op-amp. The pair (96 um2 a side) and the mirror are
+  85.4 dB of open-loop gain on the extracted op-amp. The pair (96 um2 a side) and the mirror are
   sized by offset and 1/f noise, not by the sizing steps. Long channels are kept only where a weak
   device is wanted (the reference's start-up at 20 um, M7's gate filter at 10 um).
 - Exponents and inversion level. The paper pre-distorts GB with strong-inversion gm, exponent

@@ -298,8 +298,8 @@ and R40's items for an integrator) come with the controller.
        against -1.456 mV at ff_hot. The 4.0 mV spread is charge that the 40 um feedback switch
        leaves on sum, and no dummy width fits it inside +-2 mV.
      - serious
-     - A fifth locked corner, ss_cold_high (ss, 1.98 V, -40 C, low passives). @@R31FIX
-     - settle (row vos_stage) at the five corners: @@R31FIG
+     - A fifth locked corner, ss_cold_high (ss, 1.98 V, -40 C, low passives). The feedback switch is 16 um (from 40 um) with its dummies scaled, which leaves 0.4 of the charge on sum.
+     - settle (row vos_stage) at the five corners: +0.115 mV at tt, +0.285 mV at ss_cold, +0.034 mV at ss_hot, -0.530 mV at ff_hot and +0.488 mV at ss_cold_high (``make signoff`` at commit 568b02c), and -0.421 to +0.388 mV at the crossings (``doc/crossings.rst``)
    * - R33
      - The model's offset was the bare op-amp's, so its final output sat 5.8 mV from the
        transistors' at ff_hot, and no row compared the two levels.
@@ -307,20 +307,20 @@ and R40's items for an integrator) come with the controller.
      - The model takes the stage offset from a block run of the drawn stage at vin = vcm and applies
        it when phi1e falls. An own row model_level holds the model's final output within 0.8 mV of
        the transistors'.
-     - model (row model_level): @@R33FIG
+     - model (row model_level): +0.191 mV at tt, -0.638 mV at ss_cold, +0.128 mV at ss_hot, +0.072 mV at ff_hot and +0.102 mV at ss_cold_high (``make signoff`` at commit 568b02c)
    * - R34
      - model_recovery compared the transistors with themselves, because the model's rail tables and
        recovery time constant came from runs of the same drift and precharge as the judged wake.
      - serious
      - The recovery row is judged on cases that no parameter was fitted to: a partial drift and a
        precharge of another length. The model takes the precharge's length from pre.
-     - model (row model_recovery): @@R34FIG
+     - model (row model_recovery): -4.2% at tt, +4.2% at ss_cold, +5.2% at ss_hot, +8.9% at ff_hot and -5.0% at ss_cold_high (``make signoff`` at commit 568b02c)
    * - R36
      - The release's figures came from four runs at different commits.
      - serious
      - Every figure of the README and the datasheet comes from one ``make signoff`` at the
        release's final commit.
-     - @@R36FIG
+     - README and ``doc/datasheet.rst``, which cite ``make signoff`` at commit 568b02c once
    * - R37
      - vbn_precharge ran at tt, ss_cold and ff_hot only, and its own comment put the replica about
        3% low at ss_hot, over its +-5 mV.
@@ -328,7 +328,7 @@ and R40's items for an integrator) come with the controller.
      - The replica's current comes from a copy of the reference's beta multiplier, with a start-up
        of its own, so that it follows the reference over supply and temperature. The row runs at
        the five corners, each started by the supply ramp and by a release with pre high.
-     - signoff/frostamp_wake.toml (row vbn_precharge) at the five corners: @@R37FIG
+     - signoff/frostamp_wake.toml (row vbn_precharge) at the five corners: -0.72 mV at tt, -0.74 mV at ss_cold, -1.02 mV at ss_hot, -0.88 mV at ff_hot and -0.61 mV at ss_cold_high (``make signoff`` at commit 568b02c)
    * - R39
      - Measurements without tests: noise_post, the model testbench's pick of the worst signed
        error, wake_post's pre_lead and ordered options, the ready delay's worst pick with unequal
@@ -345,10 +345,10 @@ and R40's items for an integrator) come with the controller.
      - Ready rises 36 cycles (720 ns) after pd's fall, and the wake testbench reports the time from
        sum's slowest recovery to phi1e's first fall, held to at least 100 ns by an own row.
      - wake (row wake_reset_margin) at the five corners and with mismatch at ss_cold and
-       ss_cold_high: @@R42FIG
+       ss_cold_high: at least 219.0 ns (ss_cold) (``make signoff`` at commit 568b02c), and at least 187.4 ns with 30 mismatch samples at each of ss_cold and ss_cold_high (``signoff run crossings/mismatch.toml`` at commit 08de91d)
    * - R43
      - A 16 um feedback switch gives about 3 kohm at ss_cold with the pmos off, which no budget
        covered in the reset loop or the wake's reset recovery.
      - serious
      - pm_reset, gm_reset and the mismatch wake were rerun at the new size.
-     - loop (rows pm_reset, gm_reset): @@R43FIG
+     - loop (rows pm_reset, gm_reset): pm_reset 67.89 to 70.47 deg and gm_reset 14.95 to 18.98 dB at the five corners (``make signoff`` at commit 568b02c), pm_reset 56.16 deg at fs_cold (``doc/crossings.rst``), and with mismatch at least 65.42 deg and 13.08 dB

@@ -361,7 +361,7 @@ Model recovery 32% short after a partial drift
    every low drift within +5.3%). That miss is still open.
 
 Model recovery too fast after the high drift, with the replicas settling in precharge
-   signoff sim of the model bench at the five corners (build/lead/model1 in the lead's tree) read
+   signoff sim of the model bench at the five corners at commit 8bbead5 (build/lead/model1) read
    -12.7% at tt, -11.7% at ff_hot and -16.5% at ss_cold_high after the high drift. At tt the
    transistors' output overshot after pre's fall and came back to the reset value from below, 1.78 mV
    low 50 ns after pre's fall and 0.71 mV low 100 ns after it (244.3 ns recovery). The model came

@@ -50,41 +50,45 @@ drawn: the top level `frostamp` places the four leaves and routes them on met4 a
 
 Every testbench simulates the drawn cells from their extracted layouts (wiring capacitance only),
 the whole stage as the flat extraction of the top level, and the kit's standard cells (the logic
-drivers and the sequencer's routed cells) from the kit's own layouts. The table below is signoff's
-own, from `make signoff` at commit @@X, over the corners tt, ss_cold, ss_hot, ff_hot and ss_cold_high, with 30
-fixed-seed mismatch samples at tt for the two offset sigmas. Every configuration in `signoff/` ended
-in SIGNOFF PASS in that run, and the planted faults were caught. Every row is met but the stretch
-noise row, which gates nothing and is missed at ff_hot. The sequencer's rows come from its Icarus
-testbench and the OpenROAD flow, which no analog corner bears on, and signoff prints them under tt.
+drivers and the sequencer's routed cells) from the kit's own layouts.
+
+The table below is signoff's own, from `make signoff` at commit 568b02c, over the corners tt,
+ss_cold, ss_hot, ff_hot and ss_cold_high, with 30 fixed-seed mismatch samples at tt for the two
+offset sigmas. Every configuration in `signoff/` ended in SIGNOFF PASS in that run, and the planted
+faults were caught. Every row is met but the stretch noise row, which gates nothing and is missed
+at ff_hot. The sequencer's rows come from its Icarus testbench and the OpenROAD flow, which no
+analog corner bears on, and signoff prints them under tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Settling to 0.8 mV of final value after the 0.8 V output step, from the amplification phase's start | at most 1000 | 472.4 | ns | ss_cold | 241.49 | 472.4 | met |
-| Power-down release to an output within 0.8 mV of its final 1.3 V | at most 2000 | 990.39 | ns | ss_cold | 714.18 | 990.39 | met |
-| Supply current in power-down | at most 300 | 8.9733 | nA | ff_hot | 8.9733 | 8.9733 | met |
-| Supply current while amplifying, averaged over a clock cycle | at most 400 | 233.18 | uA | tt | 233.18 | 233.18 | met |
-| Loop phase margin in the amplification-phase feedback configuration | at least 55 | 86.84 | deg | ff_hot | 86.84 | 91.21 | met |
+| Settling to 0.8 mV of final value after the 0.8 V output step, from the amplification phase's start | at most 1000 | 470.57 | ns | ss_cold | 231.25 | 470.57 | met |
+| Power-down release to an output within 0.8 mV of its final 1.3 V | at most 2000 | 1217 | ns | ss_cold | 970.94 | 1217 | met |
+| Supply current in power-down | at most 300 | 9.5749 | nA | ff_hot | 9.5749 | 9.5749 | met |
+| Supply current while amplifying, averaged over a clock cycle | at most 400 | 233.12 | uA | tt | 233.12 | 233.12 | met |
+| Loop phase margin in the amplification-phase feedback configuration | at least 55 | 86.89 | deg | ff_hot | 86.89 | 91.26 | met |
 | Systematic input offset of the op-amp, without mismatch and before trim | at most 2 | 0.0626 | mV | ss_cold | 0.0341 | 0.0626 | met |
 | Input offset sigma of the op-amp from fixed-seed mismatch, before trim | at most 3 | 0.87526 | mV | tt, sigma of 30 samples | 0.87526 | 0.87526 | met (stretch) |
-| Integrated output noise of the op-amp and switches in the amplification phase, estimated from .noise, without sampled kT/C | at most 300 | 317.7 | uV | ff_hot | 226.9 | 317.7 | missed (stretch) |
+| Integrated output noise of the op-amp and switches in the amplification phase, estimated from .noise, without sampled kT/C | at most 300 | 317.4 | uV | ff_hot | 226.6 | 317.4 | missed (stretch) |
 | Closed-loop gain of the stage, output step over input step | at least 3.96, at most 4.04 | 3.997 |  | tt | 3.997 | 3.997 | met |
-| Closed-loop gain of the stage, output step over input step | at least 3.92, at most 4.08 | 3.9869 |  | ff_hot | 3.9869 | 4.0043 | met |
-| Loop phase margin in the reset-phase (unity-gain) feedback configuration | at least 45 | 69.23 | deg | ff_hot | 69.23 | 76.81 | met |
+| Closed-loop gain of the stage, output step over input step | at least 3.92, at most 4.08 | 3.9919 |  | ff_hot | 3.9919 | 4.0005 | met |
+| Loop phase margin in the reset-phase (unity-gain) feedback configuration | at least 45 | 67.89 | deg | ss_hot | 67.89 | 70.47 | met |
 | Reference current after a slow supply ramp and a power-down release | at least 1 | 6.993 | uA | ss_cold | 6.993 | 13.941 | met |
-| Wake-up time of the real-number model against the transistors | at most 10 | 3.6642 | % | ss_cold | 1.1166 | 3.6642 | met |
+| Wake-up time of the real-number model against the transistors | at most 10 | 1.9816 | % | ff_hot | 0.27005 | 1.9816 | met |
 | Failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed sequencer at the slow corner | at least 0 | 4.5001 | ns | tt | 4.5001 | 4.5001 | met |
-| Worst hold slack of the routed sequencer at the slow corner | at least 0 | 0.6279 | ns | tt | 0.6279 | 0.6279 | met |
-| Worst setup slack of the routed sequencer at the fast corner | at least 0 | 4.8577 | ns | tt | 4.8577 | 4.8577 | met |
-| Worst hold slack of the routed sequencer at the fast corner | at least 0 | 0.1568 | ns | tt | 0.1568 | 0.1568 | met |
+| Worst setup slack of the routed sequencer at the slow corner | at least 0 | 4.5029 | ns | tt | 4.5029 | 4.5029 | met |
+| Worst hold slack of the routed sequencer at the slow corner | at least 0 | 0.6251 | ns | tt | 0.6251 | 0.6251 | met |
+| Worst setup slack of the routed sequencer at the fast corner | at least 0 | 4.8583 | ns | tt | 4.8583 | 4.8583 | met |
+| Worst hold slack of the routed sequencer at the fast corner | at least 0 | 0.1562 | ns | tt | 0.1562 | 0.1562 | met |
 | Routing violations of the sequencer after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Loop gain margin in the amplification-phase feedback configuration | at least 10 | 24.33 | dB | ss_cold | 24.33 | 26.14 | met |
-| Loop gain margin in the reset-phase (unity-gain) feedback configuration | at least 10 | 15.38 | dB | ss_cold | 15.38 | 17.53 | met |
-| Input-referred offset of the whole stage, charge injection included, without mismatch | at most 2 | 1.5203 | mV | ss_cold | 0.11585 | 1.5203 | met |
-| Input-referred offset sigma of the whole stage from fixed-seed mismatch | at most 3 | 0.33427 | mV | tt, sigma of 30 samples | 0.33427 | 0.33427 | met (stretch) |
-| Reset recovery of the real-number model against the transistors, pd's fall to 0.8 mV of the reset value, worse drift | at least -10, at most 10 | 6.3136 | % | ss_cold | -1.3774 | 6.3136 | met |
-| Amplification settling of the real-number model against the transistors, phi2's rise to 0.8 mV of the final value | at least -10, at most 10 | 9.2361 | % | ff_hot | -7.2727 | 9.2361 | met |
+| Loop gain margin in the amplification-phase feedback configuration | at least 10 | 23.79 | dB | ss_cold_high | 23.79 | 26.06 | met |
+| Loop gain margin in the reset-phase (unity-gain) feedback configuration | at least 10 | 14.95 | dB | ss_cold_high | 14.95 | 18.98 | met |
+| Input-referred offset of the whole stage, charge injection included, without mismatch | at most 2 | 0.53031 | mV | ff_hot | 0.033742 | 0.53031 | met |
+| Input-referred offset sigma of the whole stage from fixed-seed mismatch | at most 3 | 0.22171 | mV | tt, sigma of 30 samples | 0.22171 | 0.22171 | met (stretch) |
+| Time from sum's recovery within 0.1 mV of its value at phi1e's first fall after a wake to that fall, worse drift; an error left on sum there is frozen on Cs | at least 100 | 219.01 | ns | ss_cold | 219.01 | 438.76 | met |
+| Reset recovery of the real-number model against the transistors, pd's fall to 0.8 mV of the reset value, worse drift | at least -10, at most 10 | 8.8877 | % | ff_hot | -5.0013 | 8.8877 | met |
+| Amplification settling of the real-number model against the transistors, phi2's rise to 0.8 mV of the final value | at least -10, at most 10 | 8.5878 | % | ff_hot | -0.72726 | 8.5878 | met |
+| Final output of the real-number model less the transistors', wake conversion, worse drift | at least -0.8, at most 0.8 | -0.6377 | mV | ss_cold | -0.6377 | 0.1912 | met |
 
 The datasheet (`doc/datasheet.rst`) holds every figure corner by corner, with its conditions and
 source, the timing, the pins, the views delivered and the known limits.
