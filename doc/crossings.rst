@@ -60,18 +60,18 @@ Mismatch
 above, ended in SIGNOFF PASS. The range of the 30 samples at each corner, against the figures of
 ``make signoff`` without mismatch in the README:
 
-=================  ====  ===============  ===============  =======
-Row                Unit  ss_cold          ss_cold_high     Limit
-=================  ====  ===============  ===============  =======
-settle             ns    380.7 to 573.2   190.3 to 277.6   <= 1000
-wake               ns    1146.4 to 1287.1 938.7 to 1001.7  <= 2000
-wake_reset_margin  ns    187.4 to 268.3   380.8 to 443.0   >= 100
-pm_amp             deg   89.90 to 92.89   86.46 to 87.62   >= 55
-pm_reset           deg   65.42 to 74.82   66.92 to 71.42   >= 45
-gm_amp             dB    21.97 to 26.68   22.23 to 25.32   >= 10
-gm_reset           dB    15.81 to 20.49   13.08 to 16.73   >= 10
-vos_stage_sigma    mV    0.234            0.224            <= 3
-=================  ====  ===============  ===============  =======
+=================  ====  ================  ===============  =======
+Row                Unit  ss_cold           ss_cold_high     Limit
+=================  ====  ================  ===============  =======
+settle             ns    380.7 to 573.2    190.3 to 277.6   <= 1000
+wake               ns    1146.4 to 1287.1  938.7 to 1001.7  <= 2000
+wake_reset_margin  ns    187.4 to 268.3    380.8 to 443.0   >= 100
+pm_amp             deg   89.90 to 92.89    86.46 to 87.62   >= 55
+pm_reset           deg   65.42 to 74.82    66.92 to 71.42   >= 45
+gm_amp             dB    21.97 to 26.68    22.23 to 25.32   >= 10
+gm_reset           dB    15.81 to 20.49    13.08 to 16.73   >= 10
+vos_stage_sigma    mV    0.234             0.224            <= 3
+=================  ====  ================  ===============  =======
 
 The stage's offset in the same settle runs (printed, with no row on single samples) reads -0.498
 to +0.590 mV at ss_cold and -0.260 to +0.829 mV at ss_cold_high, every sample within +-1 mV.
