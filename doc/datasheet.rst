@@ -213,7 +213,7 @@ testbench stops the clock on the sixth edge and checks the sleep state.
    * - Amplification phase (phi2 high), for the settling row
      - 1000
      - 4000
-     -
+     - 4000
      - ns
    * - Reset phase between conversions (phi1e high)
      - 1000
@@ -245,8 +245,11 @@ The sequencer's intervals are counts of the 50 MHz clock. t_pre and t_ready are 
 wake testbench after both drifts, and differ from the counts by the delays of its d_cosim bridges
 and buffers. The phase intervals are those that the testbenches apply: 5 ns between phases in the
 settle, idd, loop and noise testbenches, 10 ns (half a clock cycle) in the wake testbench, 4 us of
-amplification and 1 us of reset in the settle testbench. The wake and settling figures are those
-of the electrical characteristics below.
+amplification and 1 us of reset in the settle testbench. 4 us is the longest amplification phase
+that any testbench applies, and the held output is not characterised beyond it. The settling and
+offset figures hold for amplification phases of 1 to 4 us, the range tested: they are taken in 4 us
+phases, and the settling row holds the output within 0.8 mV of its final value from 1 us on. The
+wake and settling figures are those of the electrical characteristics below.
 
 Ready is placed so that phi1e first falls at least 100 ns after sum has recovered to within 0.1 mV
 of its value at that fall, after a drift to either rail. An error left on sum then is frozen on Cs
